@@ -1,0 +1,50 @@
+* supply-loss testbench body, shared by failsafe_low and failsafe_high
+
+* load rail, stepped by 0.1 V at 60 us toward the middle of its range
+.param vstep = {vbat > 3.45 ? -0.1 : 0.1}
+Vbat vbat 0 pwl(0 {vbat} 60u {vbat} 60.1u {vbat + step_on * vstep})
+Rload vbat drain 90
+
+* logic and driver supplies, lost from 5 us to 6 us, through 1 ohm
+Vvs vs_source 0 pwl(0 {vdd} 5u {vdd} 6u 0)
+Rvs vs_source vs 1
+Vvh vh_source 0 pwl(0 {vh} 5u {vh} 6u 0)
+Rvh vh_source vh 1
+
+* ground returns, split so that the IP's own current is read apart from the load
+Vpgnd pgnd 0 0
+Vvss vss 0 0
+
+* IN from a kit buffer on VS
+Vin in_source 0 {in_before * vdd}
+Rin in_source in_buffer 1k
+Xinbuf in in_buffer vs 0 sg13g2_buf_1
+
+Xdut in vs vh drain pgnd vss towdrive
+
+* bias current, read in a unit NMOS on NB
+Vrep replica 0 1.0
+XMrep replica xdut.nb 0 0 sg13_hv_nmos w=2u l=4u
+
+.options method=gear reltol=1e-4 rshunt=1e12
+* Many nodes are held only by leakage, so the operating point starts from the known standby state and
+* rshunt puts 1 Tohm from every node to ground. That adds about 1 pA per volt and node, which returns to
+* ground outside the VSS pin that the current figures read.
+.nodeset v(xdut.gate)={in_before * vh} v(drain)={in_before > 0.5 ? 0.3 : vbat} v(xdut.vcp)={in_before > 0.5 ? 0.3 : vbat} v(xdut.fsen)=0 v(xdut.nb)=0
+.tran 2n {tstop} 0 1n
+.save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(in) v(xdut.vcp) v(xdut.phi) v(xdut.fsen) v(xdut.nb)
++ i(Vrep) i(Vvss) i(Vvs) i(Vvh)
++ v(xdut.xpump.t1) v(xdut.xpump.t2) v(xdut.xpump.d1) v(xdut.xpump.d2) v(xdut.xpump.vhi)
++ v(xdut.xpump.bg) v(xdut.xpump.x) v(xdut.a) v(xdut.ab)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize
+wrdata failsafe.txt v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(in) v(xdut.vcp) v(xdut.phi) v(xdut.fsen)
++ i(Vrep) i(Vvss) i(Vvs) i(Vvh)
++ v(xdut.xpump.t1) v(xdut.xpump.t2) v(xdut.xpump.d1) v(xdut.xpump.d2) v(xdut.xpump.vhi)
++ v(xdut.xpump.bg) v(xdut.xpump.x) v(xdut.a) v(xdut.ab)
+quit
+.endc

@@ -1,0 +1,12 @@
+* failsafe_low: supply loss with IN low before
+.include cells/towdrive.spice
+.include cells/level_shifter.spice
+.include cells/driver.spice
+.include cells/bias.spice
+.include cells/ring.spice
+.include cells/pump.spice
+.include cells/regulator.spice
+.include cells/switch.spice
+.param in_before=0 step_on=1 tstop=75u
+.include benches/failsafe.inc
+.end

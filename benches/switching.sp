@@ -1,0 +1,64 @@
+* switching: IN to drain delay in normal mode
+.include cells/towdrive.spice
+.include cells/level_shifter.spice
+.include cells/driver.spice
+.include cells/bias.spice
+.include cells/ring.spice
+.include cells/pump.spice
+.include cells/regulator.spice
+.include cells/switch.spice
+
+* supplies through their source impedance
+Vbat vbat 0 {vbat}
+Rload vbat drain 90
+Vvs vs_source 0 {vdd}
+Rvs vs_source vs 1
+Vvh vh_source 0 {vh}
+Rvh vh_source vh 1
+Vpgnd pgnd 0 0
+Vvss vss 0 0
+
+* IN from a kit buffer on VS, one pulse
+Vin in_source 0 pwl(0 0 0.5u 0 0.501u {vdd} 1.75u {vdd} 1.751u 0)
+Rin in_source in_buffer 1k
+Xinbuf in in_buffer vs 0 sg13g2_buf_1
+
+Xdut in vs vh drain pgnd vss towdrive
+
+.options method=gear reltol=1e-4 rshunt=1e12
+* Many nodes are held only by leakage, so the operating point starts from the IN-low standby state and
+* rshunt puts 1 Tohm from every node to ground. That adds about 1 pA per volt and node, which returns to
+* ground outside the VSS pin that the current figures read.
+.nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
+.tran 0.2n 3u 0 0.5n
+.save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(in) v(xdut.a) v(xdut.ab) v(xdut.vcp)
+
+.control
+run
+let in_half = v(vs)[0] / 2
+let drain_half = v(vbat)[0] / 2
+meas tran t_on trig v(in) val=$&in_half rise=1 targ v(drain) val=$&drain_half fall=1
+meas tran t_off trig v(in) val=$&in_half fall=1 targ v(drain) val=$&drain_half rise=1
+meas tran vg_max max v(xdut.gate)
+if (t_on <= 0) or (t_off <= 0)
+  echo "switching: delay not measured"
+  quit 1
+end
+let t_on_ns = t_on * 1e9
+let t_off_ns = t_off * 1e9
+* largest voltage between any two listed nodes at one time (elementwise max and min)
+let top = v(drain)
+let bottom = v(drain)
+foreach node xdut.gate vh vs in xdut.a xdut.ab xdut.vcp
+  let top = (top + v($node) + abs(top - v($node))) / 2
+  let bottom = (bottom + v($node) - abs(bottom - v($node))) / 2
+end
+let bottom = (bottom - abs(bottom)) / 2
+let stress_v = vecmax(top - bottom)
+echo "t_on_ns = $&t_on_ns"
+echo "t_off_ns = $&t_off_ns"
+echo "vg_max_v = $&vg_max"
+echo "stress_v = $&stress_v"
+quit 0
+.endc
+.end

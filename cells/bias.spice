@@ -1,0 +1,58 @@
+* bias: beta multiplier, kick start-up, VS hold-off and FSEN, all on DRAIN
+.subckt bias DRAIN VS VH FSEN NB PB VSS
+
+* core
+XM1 NB NB VSS VSS sg13_hv_nmos w=2u l=4u ; NB unit reference, carries I_B
+XM2 PB NB RS VSS sg13_hv_nmos w=2u l=4u m=8 ; eight units set the ratio K
+XR1 RS VSS VSS rppd w=0.5u l=54u b=7 ; sets I_B through the Vgs difference
+XM3 PB PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; PB unit reference
+XM4 NB PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; unit, feeds the NB diode
+
+* hold-off
+XM5 NB VS VSS VSS sg13_hv_nmos w=4u l=1u ; sinks the start-up kick while VS is present
+
+* start-up kick
+* KICK rests at DRAIN and only leakage restores it, so a kick keeps XM6 on until
+* the core runs and XM9 parks KICK. XM7 opens the path only once VH has gone,
+* because a normal-mode DRAIN edge also kicks and would lift NB past the hold-off.
+XC1 VS KICK cap_cmim w=8u l=8u ; about 0.1 pF
+XC2 VH KICK cap_cmim w=8u l=8u ; about 0.1 pF
+XC3 KICK VSS cap_cmim w=8u l=8u ; KICK lags a rising DRAIN
+XM6 NB KICK GATED DRAIN sg13_hv_pmos w=8u l=1u ; 16 times the keeper, so a small kick starts the core
+XM7 GATED VH DRAIN DRAIN sg13_hv_pmos w=8u l=1u ; as wide as XM6, only a series switch
+XM8 KICK KICK DRAIN DRAIN sg13_hv_pmos w=1u l=2u ; keeper, conducts only below DRAIN - Vt
+XM9 KICK PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; unit, parks KICK at DRAIN once running
+
+* drain level detector
+* HIGH rises once DRAIN exceeds REF plus one Vsg, about 1.8 V. With FSEN high, XM12
+* shorts the diode, REF drops by one Vgs and the trip point falls to about 1.1 V.
+* HIGH needs PB current to rise and NB current to fall, because PB starves while a
+* fast DRAIN ramp drags the PB loads along and NB is then the stronger line.
+XM10 REF PB DRAIN DRAIN sg13_hv_pmos w=4u l=8u ; about I_B/2
+XR2 REF DIODE VSS rppd w=0.5u l=50u b=64 ; PTAT drop, offsets the Vgs slope
+XM11 DIODE DIODE VSS VSS sg13_hv_nmos w=4u l=4u ; sets the hysteresis
+XM12 DIODE FSEN VSS VSS sg13_hv_nmos w=2u l=1u ; hysteresis switch
+XM13 TAP PB DRAIN DRAIN sg13_hv_pmos w=4u l=8u ; about I_B/2, twice the sink below
+XM14 HIGH REF TAP DRAIN sg13_hv_pmos w=4u l=4u ; unit size for a Vsg that tracks PB
+XM15 HIGH NB VSS VSS sg13_hv_nmos w=1u l=8u ; about I_B/4
+XM16 HIGH VS VSS VSS sg13_hv_nmos w=2u l=1u ; clears FSEN while VS is present
+
+* output buffer
+XM17 HIGHB HIGH DRAIN DRAIN sg13_hv_pmos w=1u l=0.5u ; small, HIGH is a weak node
+XM18 HIGHB HIGH VSS VSS sg13_hv_nmos w=1u l=0.6u ; small, HIGH is a weak node
+XM19 FSEN HIGHB DRAIN DRAIN sg13_hv_pmos w=4u l=0.5u ; 0.1 pF load
+XM20 FSEN HIGHB VSS VSS sg13_hv_nmos w=2u l=0.6u ; 0.1 pF load
+
+* wire loads
+Cw_nb NB VSS 3f
+Cw_pb PB VSS 3f
+Cw_rs RS VSS 1f
+Cw_kick KICK VSS 2f
+Cw_gated GATED VSS 1f
+Cw_ref REF VSS 2f
+Cw_diode DIODE VSS 1f
+Cw_tap TAP VSS 1f
+Cw_high HIGH VSS 2f
+Cw_highb HIGHB VSS 1f
+Cw_fsen FSEN VSS 3f
+.ends

@@ -1,0 +1,63 @@
+* pump
+.subckt pump DRAIN PHI PHIB NB PB FSEN VCP GATE VSS
+
+* limiter, stops the stages once VCP is a threshold above GATE
+XML LIM GATE VCP VCP sg13_hv_pmos w=1u l=1u  ; trips near VCP - GATE = |Vtp| + 0.1 V
+XMLN LIM NB VSS VSS sg13_hv_nmos w=2u l=4u  ; NB unit, sets the trip current
+XMLP LIM FSEN DRAIN DRAIN sg13_hv_pmos w=0.5u l=0.5u  ; holds LIM high while FSEN is low
+XCL LIM VSS cap_cmim w=14u l=14u  ; 0.33 pF slows the limiter, so fewer pump cycles are cut short
+
+* LIM to a logic level
+XMQ1 LIMS PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u  ; PB unit, caps the crowbar while LIM sits mid-rail
+XMQ2 LIMB LIM LIMS DRAIN sg13_hv_pmos w=1u l=0.5u
+XMQ3 LIMB LIM VSS VSS sg13_hv_nmos w=0.5u l=2u  ; weak, LIMB parks low with FSEN low
+XMQ4 STOP LIMB DRAIN DRAIN sg13_hv_pmos w=1u l=0.5u
+XMQ5 STOP LIMB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
+* stage drivers, NOR of phase and STOP
+XMD1A D1A PHI DRAIN DRAIN sg13_hv_pmos w=8u l=0.5u  ; series pair, 2 pF bottom plate in about 20 ns
+XMD1B D1 STOP D1A DRAIN sg13_hv_pmos w=8u l=0.5u
+XMD1C D1 PHI VSS VSS sg13_hv_nmos w=3u l=0.5u
+XMD1D D1 STOP VSS VSS sg13_hv_nmos w=3u l=0.5u
+XMD2A D2A PHIB DRAIN DRAIN sg13_hv_pmos w=8u l=0.5u  ; as stage 1
+XMD2B D2 STOP D2A DRAIN sg13_hv_pmos w=8u l=0.5u
+XMD2C D2 PHIB VSS VSS sg13_hv_nmos w=3u l=0.5u
+XMD2D D2 STOP VSS VSS sg13_hv_nmos w=3u l=0.5u
+
+* cross-coupled doubler
+XCF1 T1 D1 cap_cmim w=35u l=35u  ; 2 pF flying cap, about 3 uA out at 2 MHz and DRAIN = 1.3 V
+XCF2 T2 D2 cap_cmim w=35u l=35u
+XMN1 DRAIN T2 T1 VSS sg13_hv_nmos w=2u l=0.5u  ; charge switch, gate swing is DRAIN
+XMN2 DRAIN T1 T2 VSS sg13_hv_nmos w=2u l=0.5u
+XMP1 VCP T2 T1 VCP sg13_hv_pmos w=4u l=0.5u  ; transfer switch into the reservoir
+XMP2 VCP T1 T2 VCP sg13_hv_pmos w=4u l=0.5u
+XCR VCP VSS cap_cmim w=49u l=49u  ; 4 pF reservoir
+XMPD DRAIN DRAIN VCP VSS sg13_hv_nmos w=1u l=0.5u  ; precharges VCP from DRAIN before the stages run
+
+* I_CH from VCP, two units
+XMRP PREF PREF VCP VCP sg13_hv_pmos w=4u l=4u  ; PB-sized unit at VCP
+XMRN PREF NB VSS VSS sg13_hv_nmos w=2u l=4u  ; NB unit
+XMO X PREF VCP VCP sg13_hv_pmos w=4u l=4u m=2  ; 2 x I_B, about 1 uA into GATE
+
+* blocking switch, gate and n-well at the higher of VCP and GATE
+XMW1 VHI GATE VCP VHI sg13_hv_pmos w=1u l=0.5u  ; well switch
+XMW2 VHI VCP GATE VHI sg13_hv_pmos w=1u l=0.5u
+XMB GATE BG X VHI sg13_hv_pmos w=2u l=0.5u  ; 3.6 V across it with IN high, so L 0.5
+XMBN BG FSEN VSS VSS sg13_hv_nmos w=1u l=0.6u  ; opens the switch in failsafe
+XMBP BG DRAIN VHI VHI sg13_hv_pmos w=0.5u l=10u  ; long pull-up, on with IN high, tens of nA in failsafe
+XMBQ BG GATE VHI VHI sg13_hv_pmos w=0.5u l=10u  ; same, on with IN low
+
+* wiring
+Cw_lim LIM VSS 3f
+Cw_limb LIMB VSS 2f
+Cw_stop STOP VSS 4f
+Cw_d1 D1 VSS 10f
+Cw_d2 D2 VSS 10f
+Cw_t1 T1 VSS 5f
+Cw_t2 T2 VSS 5f
+Cw_vcp VCP VSS 10f
+Cw_pref PREF VSS 2f
+Cw_x X VSS 2f
+Cw_vhi VHI VSS 2f
+Cw_bg BG VSS 2f
+.ends pump

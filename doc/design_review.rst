@@ -1,0 +1,75 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and read only the
+specification, the locked limits and the plan. They worked concrete cases by hand and reported only
+faults they could show. The table keeps each finding with the fix that went into the plan and the
+bench or run that now covers it. Figures quoted elsewhere name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - Supply loss with VH held at 0 V. A pull-up whose gate comes from a pre-driver on VH is clamped
+       near 0.6 V by that pre-driver's drain junction, so GATE drains into VH and never reaches the
+       1.4 to 1.9 V the switch needs.
+     - The last pre-driver and the pull-up run from VMAX, the higher of VH and GATE, in the driver.
+     - ``i_vh_ua`` in both failsafe benches (printed, project's own figure), and the failsafe_on,
+       settle and drain rows at every corner.
+   * - R2
+     - serious
+     - IN high in normal mode with GATE at VH and DRAIN near 0.3 V. The I_CH PMOS drain junction
+       conducts from GATE into VCP and DRAIN, and in standby VCP can leak into GATE.
+     - I_CH passes a blocking hv PMOS in the pump whose gate and n-well sit at the higher of VCP and
+       GATE, opened only while FSEN is high.
+     - ``standby_current``, taken as the worse of IN low and IN high from one transient.
+   * - R3
+     - serious
+     - A static start-up current that is large enough at slow_cold grows about 300 times at fast and
+       27 C and breaks the 50 nA standby.
+     - Start-up by capacitive kicks on the falling edges of VS and VH and the rising edge of DRAIN, with
+       a keeper that draws only leakage, and a VS hold-off.
+     - ``bias_start_low``, ``bias_start_high`` and ``bias_start_mismatch`` at -40 C and 85 C, and
+       ``standby_current``.
+   * - R4
+     - serious
+     - A narrow regulation transition gave a crossover of 2 to 14 MHz, on top of the ring, with 2 to 13
+       degrees of phase margin.
+     - Transition about 0.4 V wide, I_DIS ratio-matched to I_CH, C_COMP of 8 pF on GATE, crossover
+       near 0.26 MHz, VBAT step cut to 0.1 V.
+     - ``loop_stability`` (ring-averaged ``overshoot_ratio`` in failsafe_low), failsafe_on and settle
+       at slow_cold; the model bench's ``ugf_ratio`` is not built yet.
+   * - R5
+     - moderate
+     - A Vgs plus PTAT form at 1.6 V moved 100 to 155 mV over temperature and had a 3 sigma mismatch
+       near 200 mV.
+     - V_REG is a fixed ratio of a flatter reference, devices sized for 60 mV at 3 sigma, ripple
+       designed to 100 mV.
+     - ``drain_min_mismatch`` and ``drain_max_mismatch`` at three corners; the crossing runs are
+       not made yet.
+   * - R6
+     - moderate
+     - At fast_hot with VH = VBAT = 3.6 V the switch and the blocked devices see up to 3.65 V, above the
+       3.3 V rating, which holds only for L of at least 0.6 um (NMOS) and 0.5 um (PMOS).
+     - Those lengths on every device whose VGS can pass 3.3 V.
+     - ``stress_v`` in the failsafe and switching benches, ``gate_peak`` rows.
+   * - R7
+     - moderate
+     - At slow_cold with IN high before the loss, FSEN released the handover at the bias floor, and a
+       dip could re-arm it in a cycle.
+     - FSEN rises only once DRAIN has passed 1.8 V and falls only below 1.1 V or when VS returns.
+     - failsafe_high rows at slow_cold.
+   * - R8
+     - moderate
+     - A 75 us run at a 0.2 ns step takes about 14 minutes, and planted faults on sampled rows would
+       multiply CI time.
+     - 1 ns step limit, at most 150 MOS devices in the failsafe netlist, circuit faults aimed at short
+       benches.
+     - CI wall time, recorded in the README.
