@@ -36,8 +36,8 @@ def figures(waves, overshoot):
     ip_current = vector(waves, "i(vvss)") - (-vector(waves, "i(vvs)")) - (-vector(waves, "i(vvh)"))
     vh_pin = -vector(waves, "i(vvh)")
 
-    loss = wf.first_crossing(t, vs, 0.5 * vs[0], "fall", what="VS falling through 50%")
-    rail = float(vbat[0])
+    loss = wf.first_crossing(t, vs, 0.5 * float(vs.max()), "fall", what="VS falling through 50%")
+    rail = float(np.interp(loss, t, vbat))
     result = {}
     on_level = 0.5 * (rail + DRAIN_HIGH)
     result["t_on_us"] = (wf.first_crossing(t, drain, on_level, "fall", after=loss,
