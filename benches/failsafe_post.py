@@ -37,6 +37,9 @@ def figures(waves, overshoot):
     vh_pin = -vector(waves, "i(vvh)")
 
     loss = wf.first_crossing(t, vs, 0.5 * float(vs.max()), "fall", what="VS falling through 50%")
+    # the hold-off lets go near an hv threshold, above VS/2 when cold, so the bias start counts from the
+    # start of the loss, VS falling through 90%
+    loss_start = wf.first_crossing(t, vs, 0.9 * float(vs.max()), "fall", what="VS falling through 90%")
     rail = float(np.interp(loss, t, vbat))
     result = {}
     on_level = 0.5 * (rail + DRAIN_HIGH)
@@ -50,8 +53,8 @@ def figures(waves, overshoot):
     result["ring_mhz"] = wf.highest_cycle_frequency(t, phi, 0.5 * drain, start=loss) / 1e6
     result["vg_max_v"] = float(gate.max())
     result["i_drain_ua"] = float(np.mean(wf.window(t, ip_current, *WINDOW))) * 1e6
-    result["bias_start_us"] = (wf.first_crossing(t, replica, BIAS_STARTED, "rise", after=loss,
-                                                 what="bias current above 100 nA") - loss) * 1e6
+    result["bias_start_us"] = (wf.first_crossing(t, replica, BIAS_STARTED, "rise", after=loss_start,
+                                                 what="bias current above 100 nA") - loss_start) * 1e6
     result["bias_na"] = float(np.mean(wf.window(t, replica, *WINDOW))) * 1e9
     if overshoot:
         period = wf.mean_period(t, phi, 0.5 * drain, *WINDOW)

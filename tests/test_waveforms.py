@@ -107,13 +107,19 @@ def synthetic_failsafe(t_on_after_loss=12e-6, bias_after_loss=2e-6):
 def test_failsafe_figures_known_answer():
     result = failsafe_post.figures(synthetic_failsafe(), overshoot=False)
     assert result["t_on_us"] == pytest.approx(12.0, abs=0.01)
-    assert result["bias_start_us"] == pytest.approx(2.0, abs=0.01)
+    assert result["bias_start_us"] == pytest.approx(2.4, abs=0.01)
     assert result["bias_na"] == pytest.approx(500, rel=1e-3)
     assert result["i_drain_ua"] == pytest.approx(15.0, rel=1e-3)
     assert result["ring_mhz"] == pytest.approx(2.0, rel=0.01)
     assert result["ripple_mv"] == pytest.approx(40, rel=0.02)
     assert result["vcp_max_v"] == pytest.approx(2.2)
     assert result["i_vh_ua"] == pytest.approx(0.01, rel=1e-3)
+
+
+def test_bias_before_loss_fails():
+    waves = synthetic_failsafe(bias_after_loss=-1.0e-6)
+    with pytest.raises(wf.MeasureError):
+        failsafe_post.figures(waves, overshoot=False)
 
 
 def test_failsafe_never_on_fails():
