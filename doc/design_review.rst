@@ -21,15 +21,16 @@ bench or run that now covers it. Figures quoted elsewhere name their run.
        near 0.6 V by that pre-driver's drain junction, so GATE drains into VH and never reaches the
        1.4 to 1.9 V the switch needs.
      - The last pre-driver and the pull-up run from VMAX, the higher of VH and GATE, in the driver.
-     - ``i_vh_ua`` in both failsafe benches (printed, project's own figure), and the failsafe_on,
-       settle and drain rows at every corner.
+     - ``i_vh_ua`` in both failsafe benches, at most 0.066 uA in the clean-clone CI run, and the
+       failsafe_on, settle and drain rows, met at every corner in that run.
    * - R2
      - serious
      - IN high in normal mode with GATE at VH and DRAIN near 0.3 V. The I_CH PMOS drain junction
        conducts from GATE into VCP and DRAIN, and in standby VCP can leak into GATE.
      - I_CH passes a blocking hv PMOS in the pump whose gate and n-well sit at the higher of VCP and
        GATE, opened only while FSEN is high.
-     - ``standby_current``, taken as the worse of IN low and IN high from one transient.
+     - ``standby_current``, the worse of IN low and IN high from one transient, at most 1.94 nA at
+       27 C in the clean-clone CI run.
    * - R3
      - serious
      - A static start-up current that is large enough at slow_cold grows about 300 times at fast and
@@ -37,39 +38,40 @@ bench or run that now covers it. Figures quoted elsewhere name their run.
      - Start-up by capacitive kicks on the falling edges of VS and VH and the rising edge of DRAIN, with
        a keeper that draws only leakage, and a VS hold-off.
      - ``bias_start_low``, ``bias_start_high`` and ``bias_start_mismatch`` at -40 C and 85 C, and
-       ``standby_current``.
+       ``standby_current``, all met in the clean-clone CI run.
    * - R4
      - serious
      - A narrow regulation transition gave a crossover of 2 to 14 MHz, on top of the ring, with 2 to 13
        degrees of phase margin.
      - Transition about 0.4 V wide, I_DIS ratio-matched to I_CH, C_COMP of 8 pF on GATE, crossover
        near 0.26 MHz, VBAT step cut to 0.1 V.
-     - ``loop_stability`` (ring-averaged ``overshoot_ratio`` in failsafe_low), failsafe_on and settle
-       at slow_cold; the model bench's ``ugf_ratio`` is not built yet.
+     - ``loop_stability`` (ring-averaged ``overshoot_ratio``, at most 0.060 in the clean-clone CI run),
+       failsafe_on and settle at slow_cold. The model bench's ``ugf_ratio`` is not built yet.
    * - R5
      - moderate
      - A Vgs plus PTAT form at 1.6 V moved 100 to 155 mV over temperature and had a 3 sigma mismatch
        near 200 mV.
      - V_REG is a fixed ratio of a flatter reference, devices sized for 60 mV at 3 sigma, ripple
        designed to 100 mV.
-     - ``drain_min_mismatch`` and ``drain_max_mismatch`` at three corners; the crossing runs are
-       not made yet.
+     - ``drain_min_mismatch`` and ``drain_max_mismatch`` at three corners, met in the clean-clone CI
+       run. The crossing runs are made for the driver and regulator block benches only.
    * - R6
      - moderate
      - At fast_hot with VH = VBAT = 3.6 V the switch and the blocked devices see up to 3.65 V, above the
        3.3 V rating, which holds only for L of at least 0.6 um (NMOS) and 0.5 um (PMOS).
      - Those lengths on every device whose VGS can pass 3.3 V.
-     - ``stress_v`` in the failsafe and switching benches, ``gate_peak`` rows.
+     - ``stress_v`` in the failsafe and switching benches (a bound over pairs of nets, open at 3.92 V),
+       and the ``gate_peak`` rows, met.
    * - R7
      - moderate
      - At slow_cold with IN high before the loss, FSEN released the handover at the bias floor, and a
        dip could re-arm it in a cycle.
      - FSEN rises only once DRAIN has passed 1.8 V and falls only below 1.1 V or when VS returns.
-     - failsafe_high rows at slow_cold.
+     - failsafe_high rows at slow_cold, met in the clean-clone CI run.
    * - R8
      - moderate
      - A 75 us run at a 0.2 ns step takes about 14 minutes, and planted faults on sampled rows would
        multiply CI time.
      - 1 ns step limit, at most 150 MOS devices in the failsafe netlist, circuit faults aimed at short
        benches.
-     - CI wall time, recorded in the README.
+     - CI wall time, recorded in the README (614 s on 8 cores).

@@ -10,5 +10,5 @@ when VS crossed 50%. A wider hold-off (20 um and 40 um by 0.5 um in the bias blo
 by only 30 to 90 ns.
 
 Fix: the bias start is counted from the start of the loss, VS falling through 90%. It reads 0.35 us at
-typical in the failsafe_low run of the sign-off. The turn-on and settling times still count from VS
+typical and at most 0.45 us (fast_hot) in failsafe_low of the clean-clone CI run. The turn-on and settling times still count from VS
 falling through 50%.
