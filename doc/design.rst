@@ -45,6 +45,9 @@ NMOS under I_B times an rppd. The other side sinks I_DIS from GATE. C_COMP is 8 
 to PGND. The loop crosses over near 0.28 MHz with about 88 degrees of phase margin in the regulator's own
 loop bench at typical.
 
+The whole circuit holds 137 MOS devices of its own, and the failsafe benches add four in the kit's
+input buffer, below the 150 that keeps a 75 us run near three CPU minutes.
+
 Changes from the plan
 ---------------------
 
