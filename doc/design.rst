@@ -2,7 +2,7 @@ Circuit
 =======
 
 This is the first whole circuit on transistors, every block a first cut. Figures here come from the
-sign-off run on the schematic unless said otherwise.
+clean-clone CI run of 2026-12-22, simulated on the schematic, unless said otherwise.
 
 Normal mode
 -----------
@@ -42,8 +42,9 @@ IN low).
 The regulator steers four NB units between two 40 um by 1 um hv NMOS with about 10 kohm of degeneration.
 One side compares half of DRAIN, from an rppd divider with a bypass, with a reference made of a diode
 NMOS under I_B times an rppd. The other side sinks I_DIS from GATE. C_COMP is 8 pF of cap_cmim from GATE
-to PGND. The loop crosses over near 0.28 MHz with about 88 degrees of phase margin in the regulator's own
-loop bench at typical.
+to PGND. The loop crosses over near 0.28 MHz with about 88 degrees of phase margin at typical, in a loop-gain
+run of the regulator alone (schematic) made while designing. That run's deck is not in the
+repository, and the model bench's ugf_ratio is meant to replace it.
 
 The whole circuit holds 137 MOS devices of its own, and the failsafe benches add four in the kit's
 input buffer, below the 150 that keeps a 75 us run near three CPU minutes.
