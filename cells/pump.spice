@@ -12,27 +12,27 @@ XMQ1 LIMS PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u  ; PB unit, caps the crowbar whi
 XMQ2 LIMB LIM LIMS DRAIN sg13_hv_pmos w=1u l=0.5u  ; small switch under the PB unit
 XMQ3 LIMB LIM VSS VSS sg13_hv_nmos w=0.5u l=2u  ; weak, LIMB parks low with FSEN low
 XMQ4 STOP LIMB DRAIN DRAIN sg13_hv_pmos w=1u l=0.5u  ; minimum inverter, drives four gates
-XMQ5 STOP LIMB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; half the PMOS
+XMQ5 STOP LIMB VSS VSS sg13_hv_nmos w=0.5u l=0.6u  ; half the PMOS
 
 * stage drivers, NOR of phase and STOP
 XMD1A D1A PHI DRAIN DRAIN sg13_hv_pmos w=8u l=0.5u  ; series pair, 2 pF bottom plate in about 20 ns
 XMD1B D1 STOP D1A DRAIN sg13_hv_pmos w=8u l=0.5u  ; as XMD1A
-XMD1C D1 PHI VSS VSS sg13_hv_nmos w=3u l=0.5u  ; pulls 2 pF down in about 10 ns
-XMD1D D1 STOP VSS VSS sg13_hv_nmos w=3u l=0.5u  ; as XMD1C
+XMD1C D1 PHI VSS VSS sg13_hv_nmos w=3u l=0.6u  ; pulls 2 pF down in about 10 ns, L 0.6 for a 3.6 V gate
+XMD1D D1 STOP VSS VSS sg13_hv_nmos w=3u l=0.6u  ; as XMD1C
 XMD2A D2A PHIB DRAIN DRAIN sg13_hv_pmos w=8u l=0.5u  ; as stage 1
 XMD2B D2 STOP D2A DRAIN sg13_hv_pmos w=8u l=0.5u  ; as XMD1A
-XMD2C D2 PHIB VSS VSS sg13_hv_nmos w=3u l=0.5u  ; as XMD1C
-XMD2D D2 STOP VSS VSS sg13_hv_nmos w=3u l=0.5u  ; as XMD1C
+XMD2C D2 PHIB VSS VSS sg13_hv_nmos w=3u l=0.6u  ; as XMD1C
+XMD2D D2 STOP VSS VSS sg13_hv_nmos w=3u l=0.6u  ; as XMD1C
 
 * cross-coupled doubler
 XCF1 T1 D1 cap_cmim w=35u l=35u  ; 2 pF flying cap, about 3 uA out at 2 MHz and DRAIN = 1.3 V
 XCF2 T2 D2 cap_cmim w=35u l=35u  ; as XCF1
-XMN1 DRAIN T2 T1 VSS sg13_hv_nmos w=2u l=0.5u  ; charge switch, gate swing is DRAIN
-XMN2 DRAIN T1 T2 VSS sg13_hv_nmos w=2u l=0.5u  ; as XMN1
+XMN1 DRAIN T2 T1 VSS sg13_hv_nmos w=2u l=0.6u  ; charge switch, gate swing is DRAIN, L 0.6 for 3.6 V
+XMN2 DRAIN T1 T2 VSS sg13_hv_nmos w=2u l=0.6u  ; as XMN1
 XMP1 VCP T2 T1 VCP sg13_hv_pmos w=4u l=0.5u  ; transfer switch into the reservoir
 XMP2 VCP T1 T2 VCP sg13_hv_pmos w=4u l=0.5u  ; as XMP1
 XCR VCP VSS cap_cmim w=49u l=49u  ; 4 pF reservoir
-XMPD DRAIN DRAIN VCP VSS sg13_hv_nmos w=1u l=0.5u  ; precharges VCP from DRAIN before the stages run
+XMPD DRAIN DRAIN VCP VSS sg13_hv_nmos w=1u l=0.6u  ; precharges VCP from DRAIN before the stages run
 
 * I_CH from VCP, two units
 XMRP PREF PREF VCP VCP sg13_hv_pmos w=4u l=4u  ; PB-sized unit at VCP

@@ -1,7 +1,8 @@
 Bias: normal-mode kick and early FSEN
 =====================================
 
-Two failures of the bias block bench changed the design.
+Two failures of the bias block bench changed the design. The figures are from that bench on the
+schematic, at typical.
 
 A drain edge in normal mode (the switch turning off, DRAIN from 0.3 V to VBAT in 30 ns, VS present)
 lifted NB to about 2 V through the start-up PMOS, past the VS hold-off. The DRAIN-rise kick cannot tell

@@ -10,4 +10,4 @@ Cause: the limiter is a linear loop. Without gain after LIM, it finds a partial 
 Fix: LIM now drives an inverter whose pull-up is a PB unit, so its crowbar is at most I_B, and a
 second inverter gives STOP as a logic level. A 0.33 pF cap_cmim on LIM slows the limiter so that fewer
 pump cycles are cut short. In the ring-and-pump block bench at typical and DRAIN = 1.6 V the ring then
-draws 1.45 uA and the pump 9.05 uA, the bias stand-in's 1 uA included (schematic).
+draws 1.45 uA and the pump 9.0 uA, the bias stand-in's 1 uA included (schematic).

@@ -1,6 +1,8 @@
 Regulator: reference and sink range
 ===================================
 
+All figures here are from the regulator block bench on the schematic, while designing.
+
 The plan put V_REG at a fixed ratio of a Vgs plus PTAT reference near 1.15 V. At the unit current the
 hv NMOS Vgs falls only about 0.42 mV/K, so Vgs plus an I_B x R drop is flat near 0.82 V, not 1.15 V.
 The reference stays at its flat point, and an rppd divider halves DRAIN (V_REG about 1.95 x VREF).
