@@ -21,7 +21,7 @@ bench or run that now covers it. Figures quoted elsewhere name their run.
        near 0.6 V by that pre-driver's drain junction, so GATE drains into VH and never reaches the
        1.4 to 1.9 V the switch needs.
      - The last pre-driver and the pull-up run from VMAX, the higher of VH and GATE, in the driver.
-     - ``i_vh_ua`` in both failsafe benches, at most 0.066 uA in the clean-clone CI run, and the
+     - ``i_vh_ua`` in both failsafe benches, at most 0.071 uA in the clean-clone CI run, and the
        failsafe_on, settle and drain rows, met at every corner in that run.
    * - R2
      - serious
@@ -45,7 +45,7 @@ bench or run that now covers it. Figures quoted elsewhere name their run.
        degrees of phase margin.
      - Transition about 0.4 V wide, I_DIS ratio-matched to I_CH, C_COMP of 8 pF on GATE, crossover
        near 0.26 MHz, VBAT step cut to 0.1 V.
-     - ``loop_stability`` (ring-averaged ``overshoot_ratio``, at most 0.060 in the clean-clone CI run),
+     - ``loop_stability`` (ring-averaged ``overshoot_ratio``, at most 0.058 in the clean-clone CI run),
        failsafe_on and settle at slow_cold. The model bench's ``ugf_ratio`` is not built yet.
    * - R5
      - moderate
@@ -74,4 +74,4 @@ bench or run that now covers it. Figures quoted elsewhere name their run.
        multiply CI time.
      - 1 ns step limit, at most 150 MOS devices in the failsafe netlist, circuit faults aimed at short
        benches.
-     - CI wall time, recorded in the README (614 s on 8 cores).
+     - CI wall time, recorded in the README (626 s on 8 cores).

@@ -41,33 +41,33 @@ only instances.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone (2026-12-22, `signoff run
-signoff/towdrive.toml` inside `make test`), simulated on the schematic with estimated wire loads. None
-comes from an extracted layout or from the model, which are not built yet. "Worst" is the worst over
-typical, slow_cold and fast_hot, and over four fixed-seed mismatch samples at each where the row asks.
-The verdict of that run was `SIGNOFF OPEN`: 27 of 28 rows are met, and `model_agreement` is open because
-the model does not exist yet.
+All figures below come from one run of `.ci/run` on a clean clone (2026-12-22, the commit that set
+L = 0.6 um on the ring and pump NMOS, `signoff run signoff/towdrive.toml` inside `make test`), simulated
+on the schematic with estimated wire loads. None comes from an extracted layout or from the model, which
+are not built yet. "Worst" is the worst over typical, slow_cold and fast_hot, and over four fixed-seed
+mismatch samples at each where the row asks. The verdict of that run was `SIGNOFF OPEN`: 27 of 28 rows
+are met, and `model_agreement` is open because the model does not exist yet.
 
 | Row | Limit | Worst | Where | Typical |
 |---|---|---|---|---|
 | Switch on after supply loss (failsafe_on) | at most 40 us | 10.2 us | slow_cold | 6.7 us |
 | Drain settles, IN low / IN high | at most 40 us | 12.5 / 12.3 us | slow_cold | 8.7 / 8.3 us |
-| Regulated drain, lowest | at least 1.3 V | 1.468 V | fast_hot | 1.552 V |
+| Regulated drain, lowest | at least 1.3 V | 1.469 V | fast_hot | 1.555 V |
 | Regulated drain, highest | at most 1.9 V | 1.678 V | slow_cold | 1.574 V |
-| Regulated drain with mismatch | 1.3 to 1.9 V | 1.472 to 1.731 V | fast_hot, slow_cold | |
-| Drain ripple, peak to peak | at most 150 mV | 24.0 mV | slow_cold | 22.0 mV |
-| Ring frequency, highest cycle | at most 5 MHz | 3.21 MHz | fast_hot | 2.05 MHz |
+| Regulated drain with mismatch | 1.3 to 1.9 V | 1.468 to 1.731 V | fast_hot, slow_cold | |
+| Drain ripple, peak to peak | at most 150 mV | 21.9 mV | slow_cold | 19.2 mV |
+| Ring frequency, highest cycle | at most 5 MHz | 3.17 MHz | fast_hot | 2.03 MHz |
 | Switch gate peak, failsafe IN low / IN high | at most 3.7 V | 2.26 / 3.60 V | slow_cold, fast_hot | |
 | Switch gate peak, switching | at most 3.7 V | 3.600 V | fast_hot | 3.300 V |
 | Delay IN to drain, on / off (VS = 1.08 V) | at most 300 ns | 9.6 / 4.6 ns | slow_cold | 7.1 / 4.4 ns |
 | Failsafe current from the drain | at most 20 uA (typical) | | | 11.9 uA |
 | Standby current, 27 C | at most 50 nA | 1.94 nA | fast_hot | 1.26 nA |
-| Standby current, fast_hot at 85 C (stretch) | at most 200 nA | 13.3 nA | fast_hot | |
+| Standby current, fast_hot at 85 C (stretch) | at most 200 nA | 12.9 nA | fast_hot | |
 | Bias start, IN low / IN high | at most 40 us | 0.45 / 0.55 us | fast_hot | 0.35 / 0.54 us |
 | Bias core current | at least 100 nA | 357 nA | slow_cold | 474 nA |
-| Loop overshoot ratio after a 0.1 V VBAT step | at most 0.3 | 0.060 | typical | 0.060 |
+| Loop overshoot ratio after a 0.1 V VBAT step | at most 0.3 | 0.058 | fast_hot | 0.052 |
 
-The project's own figures from the same run: the current into the dead VH pin stays below 0.066 uA
+The project's own figures from the same run: the current into the dead VH pin stays below 0.071 uA
 (ring-period average, fast_hot), VCP peaks at 3.60 V (fast_hot, where DRAIN starts at 3.6 V), and the
 stress bound reads up to 3.92 V (switching at fast_hot), above the 3.6 V aimed at. That bound takes any
 two nets, not the terminals of one device, and a per-device check is listed as open in
@@ -91,9 +91,9 @@ Two commands do all the set-up on a fresh machine (each makes a virtual environm
 `make tables` writes the gm/ID and delay tables into `build/tables`. CI runs `.ci/run`, which installs
 what it uses, calls `make test`, prints `signoff/pending` and fails on `SIGNOFF FAIL`.
 
-On 8 cores the whole of `.ci/run` took 614 s of wall time on a clean clone (2026-12-22). One
-failsafe_low run at typical takes 190 s of CPU time with one ngspice thread
-(measured with `/usr/bin/time` outside CI on the same circuit), within the 4 minutes aimed at.
+On 8 cores the whole of `.ci/run` took 626 s of wall time in that clean-clone run (2026-12-22). One
+failsafe_low run at typical takes 193 s of CPU time with one ngspice thread
+(measured with `/usr/bin/time` outside CI on the same commit), within the 4 minutes aimed at.
 
 ## Layout of the repository
 
