@@ -5,9 +5,9 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables blocks failsafe test pytest signoff clean
+.PHONY: all setup tables layout blocks records crossings failsafe test pytest signoff clean
 
-all: tables
+all: tables layout
 
 setup: $(VENV)/.ready
 
@@ -20,10 +20,25 @@ $(VENV)/.ready: requirements.txt
 tables: setup
 	$(PYTHON) sizing/sweep.py --out build/tables
 
-# each block's own bench at one corner (CORNER=typical, slow_cold or fast_hot)
+# drawn core: ring, pump and regulator into build/gds
+layout: setup
+	$(PYTHON) layout/core.py --out build/gds
+
+# each block's own bench at one corner (CORNER=typical, slow_cold or fast_hot); the drawn blocks run
+# on their extracted layout in their own configuration
 CORNER ?= typical
-blocks: setup
-	@for deck in benches/blocks/*.sp; do echo "== $$deck"; $(PYTHON) benches/run_block.py $$deck --corner $(CORNER) || exit 1; done
+blocks: layout
+	@for block in ring pump regulator; do echo "== $$block"; \
+	  signoff sim signoff/$$block.toml $$block --corner $(CORNER) || exit 1; done
+	@for block in bias driver level_shifter; do echo "== $$block"; \
+	  signoff sim benches/records/records.toml $$block --corner $(CORNER) --samples 0 || exit 1; done
+
+# runs kept outside CI, recorded in doc/records.rst
+records: layout
+	benches/records/run.sh all
+
+crossings: layout
+	benches/records/run.sh crossings
 
 # main job: supply loss with IN low, typical corner
 failsafe: setup

@@ -1,14 +1,14 @@
 * supply-loss testbench body, shared by failsafe_low and failsafe_high
 
-* load rail, up after the logic supplies, stepped by 0.1 V at 60 us toward the middle of its range
-.param vstep = {vbat > 3.45 ? -0.1 : 0.1}
-Vbat vbat 0 pwl(0 0 1u 0 2u {vbat} 60u {vbat} 60.1u {vbat + step_on * vstep})
+* load rail, stepped at 60 us toward the middle of its range
+.param vstep = {(vbat > 3.45 ? -1 : 1) * step_size}
+Vbat vbat 0 pwl(0 {vbat} 60u {vbat} 60.1u {vbat + step_on * vstep})
 Rload vbat drain 90
 
-* logic and driver supplies, up in 1 us, lost from 5 us to 6 us, through 1 ohm
-Vvs vs_source 0 pwl(0 0 1u {vdd} 5u {vdd} 6u 0)
+* logic and driver supplies, present from the start, lost from 5 us to 6 us, through 1 ohm
+Vvs vs_source 0 pwl(0 {vdd} 5u {vdd} 6u 0)
 Rvs vs_source vs 1
-Vvh vh_source 0 pwl(0 0 1u {vh} 5u {vh} 6u 0)
+Vvh vh_source 0 pwl(0 {vh} 5u {vh} 6u 0)
 Rvh vh_source vh 1
 
 * ground returns, split so that the IP's own current is read apart from the load
@@ -26,12 +26,15 @@ Xdut in vs vh drain pgnd vss towdrive
 Vrep replica 0 1.0
 XMrep replica xdut.nb 0 0 sg13_hv_nmos w=2u l=4u
 
-* The run starts from a power-up (uic) rather than an operating point, because in standby many nodes are
-* held only by leakage and the operating point does not converge at every corner and sample. For the
-* same reason rshunt puts 1 Tohm from every node to ground. That current returns outside the VSS pin
-* that the current figures read.
+* The run starts from the standby operating point, so the start-up's kick node is at rest as after a
+* long standby. Many standby nodes are held only by leakage, so .nodeset gives their levels, and rshunt
+* puts 1 Tohm from every node to ground, which returns outside the VSS pin that the figures read.
+.param gate_standby = {in_before * vh}
+.param drain_standby = {in_before > 0.5 ? 0.3 : vbat}
+.nodeset v(xdut.gate)={gate_standby} v(drain)={drain_standby} v(xdut.vcp)={drain_standby}
++ v(xdut.fsen)=0 v(xdut.nb)=0 v(xdut.xbias.kick)={drain_standby}
 .options method=gear reltol=1e-4 rshunt=1e12
-.tran 2n {tstop} 0 1n uic
+.tran 2n {tstop} 0 1n
 .save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(in) v(xdut.vcp) v(xdut.phi) v(xdut.fsen) v(xdut.nb)
 + i(Vrep) i(Vvss) i(Vvs) i(Vvh)
 + v(xdut.xpump.t1) v(xdut.xpump.t2) v(xdut.xpump.d1) v(xdut.xpump.d2) v(xdut.xpump.vhi)

@@ -40,8 +40,14 @@ let drain_half = v(vbat)[0] / 2
 meas tran t_on trig v(in) val=$&in_half rise=1 targ v(drain) val=$&drain_half fall=1
 meas tran t_off trig v(in) val=$&in_half fall=1 targ v(drain) val=$&drain_half rise=1
 meas tran vg_max max v(xdut.gate)
-if (t_on <= 0) or (t_off <= 0)
-  echo "switching: delay not measured"
+let gate_on = -1
+let vh_on = -1
+let drain_on = -1
+meas tran gate_on find v(xdut.gate) at=1.7u
+meas tran vh_on find v(vh) at=1.7u
+meas tran drain_on find v(drain) at=1.7u
+if (t_on <= 0) or (t_off <= 0) or (gate_on < 0) or (vh_on < 0) or (drain_on < 0)
+  echo "switching: a figure was not measured"
   quit 1
 end
 let t_on_ns = t_on * 1e9
@@ -58,6 +64,10 @@ let stress_v = vecmax(top - bottom)
 echo "t_on_ns = $&t_on_ns"
 echo "t_off_ns = $&t_off_ns"
 echo "vg_max_v = $&vg_max"
+* on state at the end of the pulse
+let vg_on_drop = vh_on - gate_on
+echo "vg_on_drop_v = $&vg_on_drop"
+echo "vd_on_v = $&drain_on"
 echo "stress_v = $&stress_v"
 quit 0
 .endc

@@ -8,18 +8,41 @@ XR1 RS VSS VSS rppd w=0.5u l=54u b=7 ; sets I_B through the Vgs difference
 XM3 PB PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; PB unit reference
 XM4 NB PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; unit, feeds the NB diode
 
+* VS detector, from DRAIN
+* HOLD sits at DRAIN while VS is present and drops to 0 once VS falls below about one hv threshold.
+* XH3 and XH4 add four units to the VS pull-down while HOLD is high, so the release snaps over and
+* VS must come back above the trip point before HOLD rises again.
+XH1 VSB VH WEAK DRAIN sg13_hv_pmos w=0.5u l=50u ; shares XS1, tens of nA with VH gone
+XH2 VSB VS VSS VSS sg13_hv_nmos w=1u l=1u ; trips where it carries the weak pull-up current
+XH3 VSB VS HYST VSS sg13_hv_nmos w=4u l=1u ; hysteresis, four XH2 units
+XH4 HYST HOLD VSS VSS sg13_hv_nmos w=1u l=0.6u ; switches the hysteresis units
+XH5 HOLD VSB DRAIN DRAIN sg13_hv_pmos w=0.5u l=0.5u ; drives gates only
+XH6 HOLD VSB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; drives gates only
+
 * hold-off
-XM5 NB VS VSS VSS sg13_hv_nmos w=4u l=1u ; sinks the start-up kick while VS is present
+XM5 NB HOLD VSS VSS sg13_hv_nmos w=4u l=1u ; sinks any start-up current while VS is present
+
+* static start-up
+* The weak pull-up runs only once VH has gone, so standby pays nothing for it. STX then rises and the
+* follower XS5 lifts NB until the core runs and its two NB units in XS3 take STX back to ground. At
+* DRAIN = 3.6 V the pull-up gives about 0.3 uA, below the 1 uA of XS3. The start-up feeds NB, not PB,
+* because the drain detector reads a live PB with a dead NB as a high drain and would raise FSEN early.
+XS1 WEAK VH DRAIN DRAIN sg13_hv_pmos w=0.5u l=50u ; stacked pair, tens of nA at DRAIN = 1.6 V, no leak at VH = 3.0 V
+XS2 STX VH WEAK DRAIN sg13_hv_pmos w=0.5u l=50u ; second of the stack
+XS3 STX NB VSS VSS sg13_hv_nmos w=2u l=4u m=2 ; two NB units, beat the pull-up at any DRAIN
+XS4 STX HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; keeps the start-up off while VS is present
+XS5 DRAIN STX NB VSS sg13_hv_nmos w=0.5u l=2u ; start-up follower into NB
 
 * start-up kick
 * KICK rests at DRAIN and only leakage restores it, so a kick keeps XM6 on until
 * the core runs and XM9 parks KICK. XM7 opens the path only once VH has gone,
 * because a normal-mode DRAIN edge also kicks and would lift NB past the hold-off.
+* The kick speeds up a fast loss, and the static start-up covers any slower one.
 XC1 VS KICK cap_cmim w=8u l=8u ; about 0.1 pF
 XC2 VH KICK cap_cmim w=8u l=8u ; about 0.1 pF
 XC3 KICK VSS cap_cmim w=8u l=8u ; KICK lags a rising DRAIN
 XM6 NB KICK GATED DRAIN sg13_hv_pmos w=8u l=1u ; 16 times the keeper, so a small kick starts the core
-XM7 GATED VH DRAIN DRAIN sg13_hv_pmos w=8u l=1u ; as wide as XM6, only a series switch
+XM7 GATED VH DRAIN DRAIN sg13_hv_pmos w=2u l=4u ; series switch, long so VH = 3.0 V under DRAIN = 3.6 V leaks nothing
 XM8 KICK KICK DRAIN DRAIN sg13_hv_pmos w=1u l=2u ; keeper, conducts only below DRAIN - Vt
 XM9 KICK PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; unit, parks KICK at DRAIN once running
 
@@ -35,7 +58,7 @@ XM12 DIODE FSEN VSS VSS sg13_hv_nmos w=2u l=1u ; hysteresis switch
 XM13 TAP PB DRAIN DRAIN sg13_hv_pmos w=4u l=8u ; about I_B/2, twice the sink below
 XM14 HIGH REF TAP DRAIN sg13_hv_pmos w=4u l=4u ; unit size for a Vsg that tracks PB
 XM15 HIGH NB VSS VSS sg13_hv_nmos w=1u l=8u ; about I_B/4
-XM16 HIGH VS VSS VSS sg13_hv_nmos w=2u l=1u ; clears FSEN while VS is present
+XM16 HIGH HOLD VSS VSS sg13_hv_nmos w=2u l=1u ; clears FSEN while VS is present
 
 * output buffer
 XM17 HIGHB HIGH DRAIN DRAIN sg13_hv_pmos w=1u l=0.5u ; small, HIGH is a weak node
@@ -48,6 +71,10 @@ Cw_nb NB VSS 3f
 Cw_pb PB VSS 3f
 Cw_rs RS VSS 1f
 Cw_kick KICK VSS 2f
+Cw_vsb VSB VSS 2f
+Cw_hold HOLD VSS 3f
+Cw_weak WEAK VSS 1f
+Cw_stx STX VSS 2f
 Cw_gated GATED VSS 1f
 Cw_ref REF VSS 2f
 Cw_diode DIODE VSS 1f

@@ -18,6 +18,7 @@ XMK2 K VH VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; drives gates only
 XD1P ND A VH VH sg13_hv_pmos w=2u l=0.5u ; taper about 4 to the pull-down
 XD1N ND A VSS VSS sg13_hv_nmos w=1u l=0.6u ; taper about 4 to the pull-down
 XDC ND K VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; holds the pull-down off without VH
+XDF ND FSEN VSS VSS sg13_hv_nmos w=1u l=0.6u ; holds it off in failsafe against a decaying VH
 XPD GATE ND VSS VSS sg13_hv_nmos w=10u l=0.6u ng=2 ; 10 pF fall near 10 ns at every corner
 
 * pull-up path

@@ -37,7 +37,8 @@ XMPD DRAIN DRAIN VCP VSS sg13_hv_nmos w=1u l=0.6u  ; precharges VCP from DRAIN b
 * I_CH from VCP, two units
 XMRP PREF PREF VCP VCP sg13_hv_pmos w=4u l=4u  ; PB-sized unit at VCP
 XMRN PREF NB VSS VSS sg13_hv_nmos w=2u l=4u  ; NB unit
-XMO X PREF VCP VCP sg13_hv_pmos w=4u l=4u m=2  ; 2 x I_B, about 1 uA into GATE
+XMO1 X PREF VCP VCP sg13_hv_pmos w=4u l=4u  ; one I_B each, the pair gives about 1 uA into GATE
+XMO2 X PREF VCP VCP sg13_hv_pmos w=4u l=4u  ; as XMO1
 
 * blocking switch, gate and n-well at the higher of VCP and GATE
 XMW1 VHI GATE VCP VHI sg13_hv_pmos w=1u l=0.5u  ; well switch
@@ -47,17 +48,4 @@ XMBN BG FSEN VSS VSS sg13_hv_nmos w=1u l=0.6u  ; opens the switch in failsafe
 XMBP BG DRAIN VHI VHI sg13_hv_pmos w=0.5u l=10u  ; long pull-up, on with IN high, tens of nA in failsafe
 XMBQ BG GATE VHI VHI sg13_hv_pmos w=0.5u l=10u  ; same, on with IN low
 
-* wiring
-Cw_lim LIM VSS 3f
-Cw_limb LIMB VSS 2f
-Cw_stop STOP VSS 4f
-Cw_d1 D1 VSS 10f
-Cw_d2 D2 VSS 10f
-Cw_t1 T1 VSS 5f
-Cw_t2 T2 VSS 5f
-Cw_vcp VCP VSS 10f
-Cw_pref PREF VSS 2f
-Cw_x X VSS 2f
-Cw_vhi VHI VSS 2f
-Cw_bg BG VSS 2f
 .ends pump

@@ -7,35 +7,30 @@ XMI1P N2 N1 SP1 DRAIN sg13_hv_pmos w=1u l=0.5u  ; small switch, adds little to t
 XMI1N N2 N1 SN1 VSS sg13_hv_nmos w=0.5u l=0.6u  ; small switch, L 0.6 since its gate reaches DRAIN = 3.6 V
 XMS1N SN1 NB VSS VSS sg13_hv_nmos w=2u l=4u m=2  ; two NB units
 XC1 N2 VSS cap_cmim w=6u l=6u  ; 60 fF timing cap, about 2 MHz at DRAIN = 1.6 V
-Cw_n2 N2 VSS 3f
 
 XMS2P SP2 PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u m=2  ; as stage 1
 XMI2P N3 N2 SP2 DRAIN sg13_hv_pmos w=1u l=0.5u  ; as stage 1
 XMI2N N3 N2 SN2 VSS sg13_hv_nmos w=0.5u l=0.6u  ; as stage 1
 XMS2N SN2 NB VSS VSS sg13_hv_nmos w=2u l=4u m=2  ; as stage 1
 XC2 N3 VSS cap_cmim w=6u l=6u  ; as stage 1
-Cw_n3 N3 VSS 3f
 
 XMS3P SP3 PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u m=2  ; as stage 1
 XMI3P N4 N3 SP3 DRAIN sg13_hv_pmos w=1u l=0.5u  ; as stage 1
 XMI3N N4 N3 SN3 VSS sg13_hv_nmos w=0.5u l=0.6u  ; as stage 1
 XMS3N SN3 NB VSS VSS sg13_hv_nmos w=2u l=4u m=2  ; as stage 1
 XC3 N4 VSS cap_cmim w=6u l=6u  ; as stage 1
-Cw_n4 N4 VSS 3f
 
 XMS4P SP4 PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u m=2  ; as stage 1
 XMI4P N5 N4 SP4 DRAIN sg13_hv_pmos w=1u l=0.5u  ; as stage 1
 XMI4N N5 N4 SN4 VSS sg13_hv_nmos w=0.5u l=0.6u  ; as stage 1
 XMS4N SN4 NB VSS VSS sg13_hv_nmos w=2u l=4u m=2  ; as stage 1
 XC4 N5 VSS cap_cmim w=6u l=6u  ; as stage 1
-Cw_n5 N5 VSS 3f
 
 XMS5P SP5 PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u m=2  ; as stage 1
 XMI5P N1 N5 SP5 DRAIN sg13_hv_pmos w=1u l=0.5u  ; as stage 1
 XMI5N N1 N5 SN5 VSS sg13_hv_nmos w=0.5u l=0.6u  ; as stage 1
 XMS5N SN5 NB VSS VSS sg13_hv_nmos w=2u l=4u m=2  ; as stage 1
 XC5 N1 VSS cap_cmim w=6u l=6u  ; as stage 1
-Cw_n1 N1 VSS 3f
 
 * parking while FSEN is low
 XMH0 FSENB FSEN DRAIN DRAIN sg13_hv_pmos w=0.5u l=1u  ; FSEN inverter, static
@@ -56,10 +51,4 @@ XMB2P PHI B1 DRAIN DRAIN sg13_hv_pmos w=2u l=0.5u  ; drives the pump's gate load
 XMB2N PHI B1 VSS VSS sg13_hv_nmos w=1u l=0.6u  ; half the PMOS
 XMB3P PHIB PHI DRAIN DRAIN sg13_hv_pmos w=2u l=0.5u  ; complement
 XMB3N PHIB PHI VSS VSS sg13_hv_nmos w=1u l=0.6u  ; half the PMOS
-
-* wiring
-Cw_fsenb FSENB VSS 2f
-Cw_b1 B1 VSS 2f
-Cw_phi PHI VSS 5f
-Cw_phib PHIB VSS 5f
 .ends ring

@@ -9,8 +9,10 @@ the IP's own current is read apart from the load current.
 Supply loss (failsafe_low, failsafe_high)
 -----------------------------------------
 
-The run starts with a power-up: VS and VH rise in 1 us, VBAT from 1 us to 2 us, with IN low or high
-from the start. VS and VH then fall to 0 in 1 us at 5 us. In failsafe_low VBAT steps by 0.1 V at 60 us
+The run starts from the standby operating point: VS, VH and VBAT are at their levels at t = 0, with IN
+low or high, and ``.nodeset`` gives GATE, DRAIN, VCP, FSEN, NB and the start-up's KICK their standby
+levels. There is no power-up, so KICK is at rest as it is after a long standby, and the bench can fail
+the start-up. VS and VH then fall to 0 in 1 us at 5 us. In failsafe_low VBAT steps by 0.1 V at 60 us
 (up at typical and slow_cold, down at fast_hot) and the run ends at 75 us. failsafe_high ends at 60 us.
 The step limit is 1 ns and the waveforms are written on a 2 ns grid, from which
 ``benches/failsafe_post.py`` takes the figures. Times count from VS falling through 50% unless
@@ -48,18 +50,44 @@ said otherwise.
      - largest voltage between any two of the listed nets at one time. It bounds the voltage across any
        device on those nets, and can exceed it, since the two nets need not share a device.
 
+Slow supply loss (slow_loss)
+----------------------------
+
+``slow_loss`` starts from the same standby operating point with IN low, and lets VS and VH decay
+exponentially with a 300 us time constant from 5 us on, as decoupled rails do once their source has
+gone. The run ends 60 us after VS falls through 0.4 V, and uses a 2 ns step limit because its figures
+are a delay and a settled level, not ripple.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - t_on_us
+     - from VS falling through 0.4 V to DRAIN first falling through the midpoint of VBAT and 1.9 V, or 0
+       when DRAIN is already below that level as VS passes 0.4 V
+   * - vs_at_on_v
+     - VS at the moment DRAIN first falls through that level
+   * - vd_min_v, vd_max_v
+     - lowest and highest DRAIN over the last 15 us of the run
+
 Switching and standby
 ---------------------
 
 ``switching`` powers the circuit at VS = 1.08 V and sends one IN pulse. t_on_ns and t_off_ns run from IN
-crossing VS/2 to DRAIN crossing VBAT/2. ``standby`` holds IN low for 15 us and then high for 15 us,
-and takes the worse of the two static currents from the last 5 us of each. With IN low it is every
-supply (the VSS and PGND returns). With IN high the switch channel carries the load and shares PGND
-with the gate leakage, so it is the VSS return plus the VS and VH pin currents, which counts some
-current twice. Both benches start from an operating point with ``.nodeset`` on the standby levels.
+crossing VS/2 to DRAIN crossing VBAT/2. vg_on_drop_v is VH less GATE, and vd_on_v is DRAIN, both at
+1.7 us near the end of the pulse, so a gate that stops short of VH fails even when the delays are met.
+The project's rows run it with VH at 3.0 V and at 3.6 V at every corner, because the level shifter's hv
+pull-ups are strongest against the 1.08 V pull-downs at VH = 3.6 V. ``standby`` holds IN low for 15 us
+and then high for 15 us, and takes the worse of the two static currents from the last 5 us of each.
+With IN low it is every supply (the VSS and PGND returns). With IN high the switch channel carries the
+load and shares PGND with the gate leakage, so it is the VSS return plus the VS and VH pin currents,
+which counts some current twice. A project row also runs it with VBAT at 3.6 V above VH at 3.0 V, where
+the PMOS gated by VH in the start-up see 0.6 V of drive. Both benches start from an operating point
+with ``.nodeset`` on the standby levels.
 
-All four benches set ``rshunt=1e12``, 1 Tohm from every node to ground, which the operating point and the
-start of the power-up need. That current returns to ground outside the VSS pin that the current
+Every whole-circuit bench sets ``rshunt=1e12``, 1 Tohm from every node to ground, which the standby
+operating point needs. That current returns to ground outside the VSS pin that the current
 figures read.
 
 Block benches

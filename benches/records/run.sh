@@ -1,0 +1,51 @@
+#!/usr/bin/env bash
+# Runs kept outside CI. Each run gets its own copy of the tree under build/records, so that signoff's
+# run folders never collide, and prints its figures to build/records/NAME.log.
+set -u
+cd "$(dirname "$0")/../.."
+out=build/records
+mkdir -p "$out"
+
+run() {
+  local name=$1 config=$2 bench=$3 corner=$4
+  shift 4
+  local copy="$out/$name"
+  rm -rf "$copy"
+  mkdir -p "$copy"
+  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C "$copy"
+  [ -d build/gds ] && mkdir -p "$copy/build" && cp -r build/gds "$copy/build/"
+  case $name in
+    no_kick*)
+      # kick capacitors removed, so only the static start-up is left
+      sed -i '/^XC1 VS KICK/d; /^XC2 VH KICK/d' "$copy/cells/bias.spice" ;;
+  esac
+  (cd "$copy" && signoff sim "$config" "$bench" --corner "$corner" --samples 0 "$@") > "$out/$name.log" 2>&1
+  echo "$name: exit $?" >> "$out/status.txt"
+}
+
+: > "$out/status.txt"
+records=benches/records/records.toml
+towdrive=signoff/towdrive.toml
+case "${1:-all}" in
+  crossings)
+    run low_slow_hot $towdrive failsafe_low slow_cold --at temp=85 &
+    run low_fast_cold $towdrive failsafe_low fast_hot --at temp=-40 &
+    run high_slow_hot $towdrive failsafe_high slow_cold --at temp=85 &
+    run high_fast_cold $towdrive failsafe_high fast_hot --at temp=-40 &
+    run switching_slow_hot $towdrive switching slow_cold --at temp=85 &
+    run switching_fast_cold $towdrive switching fast_hot --at temp=-40 &
+    ;;
+  all)
+    run vbat_drop $records vbat_drop fast_hot &
+    run slow_rise $records slow_rise slow_cold &
+    run no_kick $towdrive failsafe_low slow_cold &
+    run no_kick_slow $towdrive slow_loss slow_cold &
+    ;;
+  *)
+    echo "usage: $0 [crossings|all]" >&2
+    exit 2
+    ;;
+esac
+wait
+cat "$out/status.txt"
+! grep -qv ": exit 0$" "$out/status.txt"

@@ -1,0 +1,74 @@
+* slow_loss: VS and VH decay with a 300 us time constant, IN low, from the standby operating point
+.include cells/towdrive.spice
+.include cells/level_shifter.spice
+.include cells/driver.spice
+.include cells/bias.spice
+.include cells/ring.spice
+.include cells/pump.spice
+.include cells/regulator.spice
+.include cells/switch.spice
+
+* VS falls through 0.4 V at t_loss; the run ends 60 us later
+.param tau = 300u
+.param t_decay = 5u
+.param t_loss = {t_decay + tau * ln(vdd / 0.4)}
+.param tstop = {t_loss + 60u}
+
+* supplies, decaying like decoupled rails once their source has gone
+Vbat vbat 0 {vbat}
+Rload vbat drain 90
+Vvs vs_source 0 exp({vdd} 0 {t_decay} {tau} 1 1)
+Rvs vs_source vs 1
+Vvh vh_source 0 exp({vh} 0 {t_decay} {tau} 1 1)
+Rvh vh_source vh 1
+Vpgnd pgnd 0 0
+Vvss vss 0 0
+
+* IN low from a kit buffer on VS
+Vin in_source 0 0
+Rin in_source in_buffer 1k
+Xinbuf in in_buffer vs 0 sg13g2_buf_1
+
+Xdut in vs vh drain pgnd vss towdrive
+
+* Standby operating point, as in the failsafe benches. The 2 ns step limit keeps the 400 us run
+* short, and the figures here are a delay and a settled level, not ripple.
+.nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
++ v(xdut.xbias.kick)={vbat}
+.options method=gear reltol=1e-4 rshunt=1e12
+.tran 5n {tstop} 0 2n
+.save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(xdut.fsen)
+
+.control
+run
+let t_loss = -1
+let t_on = -1
+let drain_at_loss = -1
+let vs_at_on = -1
+let vd_min = -1
+let vd_max = -1
+let on_level = (v(vbat)[0] + 1.9) / 2
+let t_end = time[length(time) - 1]
+let window_start = t_end - 15e-6
+meas tran t_loss when v(vs)=0.4 fall=1
+meas tran t_on when v(drain)=$&on_level fall=1
+meas tran drain_at_loss find v(drain) at=$&t_loss
+meas tran vs_at_on find v(vs) at=$&t_on
+meas tran vd_min min v(drain) from=$&window_start to=$&t_end
+meas tran vd_max max v(drain) from=$&window_start to=$&t_end
+if (t_loss <= 0) or (t_on <= 0) or (drain_at_loss < 0) or (vs_at_on < 0) or (vd_min <= 0) or (vd_max <= 0)
+  echo "slow_loss: a figure was not measured"
+  quit 1
+end
+* a switch already on when VS passes 0.4 V has no delay left to count
+let t_on_us = 0
+if drain_at_loss > on_level
+  let t_on_us = (t_on - t_loss) * 1e6
+end
+echo "t_on_us = $&t_on_us"
+echo "vs_at_on_v = $&vs_at_on"
+echo "vd_min_v = $&vd_min"
+echo "vd_max_v = $&vd_max"
+quit 0
+.endc
+.end
