@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables layout blocks records crossings failsafe test pytest signoff clean
+.PHONY: all setup tables layout picture blocks records crossings failsafe test pytest signoff clean
 
 all: tables layout
 
@@ -23,6 +23,10 @@ tables: setup
 # drawn core: ring, pump and regulator into build/gds
 layout: setup
 	$(PYTHON) layout/core.py --out build/gds
+
+# picture of the drawn core for the documentation (doc/core.png)
+picture: layout
+	$(PYTHON) layout/picture.py --gds build/gds --out doc/core.png
 
 # each block's own bench at one corner (CORNER=typical, slow_cold or fast_hot); the drawn blocks run
 # on their extracted layout in their own configuration

@@ -31,8 +31,8 @@ Xinbuf in in_buffer vs 0 sg13g2_buf_1
 
 Xdut in vs vh drain pgnd vss towdrive
 
-* Standby operating point, as in the failsafe benches. The 2 ns step limit keeps the 400 us run
-* short, and the figures here are a delay and a settled level, not ripple.
+* Standby operating point, as in the failsafe benches. The figures are a delay and a settled level, so
+* a 2 ns step limit is enough. A 10 ns limit stalled the solver at slow_cold while the gate charged.
 .nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
 + v(xdut.xbias.kick)={vbat}
 .options method=gear reltol=1e-4 rshunt=1e12

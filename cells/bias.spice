@@ -10,12 +10,15 @@ XM4 NB PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; unit, feeds the NB diode
 
 * VS detector, from DRAIN
 * HOLD sits at DRAIN while VS is present and drops to 0 once VS falls below about one hv threshold.
-* XH3 and XH4 add four units to the VS pull-down while HOLD is high, so the release snaps over and
-* VS must come back above the trip point before HOLD rises again.
+* XH3 and XH4 add four units to the VS pull-down while HOLD is high, so the release snaps over. Once
+* the core runs, the PB unit XH7 adds I_B to the weak pull-up, because that pull-up shrinks as DRAIN
+* falls into regulation and would otherwise let a slowly decaying VS take HOLD back. VS must then rise
+* well above the trip point, far enough for five units to sink I_B, before HOLD returns.
 XH1 VSB VH WEAK DRAIN sg13_hv_pmos w=0.5u l=50u ; shares XS1, tens of nA with VH gone
 XH2 VSB VS VSS VSS sg13_hv_nmos w=1u l=1u ; trips where it carries the weak pull-up current
 XH3 VSB VS HYST VSS sg13_hv_nmos w=4u l=1u ; hysteresis, four XH2 units
 XH4 HYST HOLD VSS VSS sg13_hv_nmos w=1u l=0.6u ; switches the hysteresis units
+XH7 VSB PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; PB unit, keeps HOLD released while the core runs
 XH5 HOLD VSB DRAIN DRAIN sg13_hv_pmos w=0.5u l=0.5u ; drives gates only
 XH6 HOLD VSB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; drives gates only
 

@@ -93,6 +93,32 @@ figures read.
 Block benches
 -------------
 
-``benches/blocks/`` holds each block's own bench with bench-side stand-ins for its neighbours (an ideal
-PTAT current for the bias, bench sources for A and AB, a 1 uA source for I_CH). ``make blocks`` runs them
-at one corner. They are run while designing and are not part of the sign-off.
+``benches/blocks/`` holds each block's own bench with bench-side stand-ins for its neighbours: an ideal
+PTAT current into unit NB and PB diodes for the bias, bench sources for A and AB, and the ring's
+schematic for the pump's phases. The drawn blocks' benches belong to their own analog configurations
+and run on the extracted layout, each with one row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Row
+   * - ``signoff/ring.toml``
+     - ring alone at DRAIN = 1.6 V and 3.6 V, PHI and PHIB loaded with the pump's driver gates
+     - ``ring_frequency_block``, the higher of the two frequencies, at most 5 MHz
+   * - ``signoff/pump.toml``
+     - pump alone at DRAIN = 1.3 V, GATE held at 1.9 V through 1 kohm with 10 pF, phases from the ring
+     - ``vcp_headroom_block``, VCP above GATE, at least 0.3 V
+   * - ``signoff/regulator.toml``
+     - static transfer, closed loop on a switch with a 0.1 V VBAT step, and leakage with the bias off
+     - ``v_reg_block``, the drain level where I_DIS equals I_CH, 1.47 to 1.73 V
+
+``make blocks CORNER=slow_cold`` runs every block bench at one corner, the drawn ones through their own
+configuration and the bias, driver and level shifter through ``benches/records/records.toml``.
+
+Runs outside CI
+---------------
+
+``make records`` and ``make crossings`` run the benches that are too long for CI or that are run once,
+each in its own copy of the tree under ``build/records``. Their results are kept in doc/records.rst.

@@ -1,8 +1,8 @@
 Circuit
 =======
 
-This is the first whole circuit on transistors, every block a first cut. Figures here come from the
-clean-clone CI run of 2026-12-22, simulated on the schematic, unless said otherwise.
+This is the whole circuit on transistors, with the ring, pump and regulator drawn. Figures here come from
+the clean-clone CI run named in the README, unless said otherwise.
 
 Normal mode
 -----------
@@ -21,10 +21,21 @@ Failsafe
 --------
 
 The bias is a beta multiplier with eight NMOS units over about 220 kohm of rppd, for I_B of about
-0.47 uA at typical. The falling VS and VH and a rising DRAIN kick it through 0.1 pF capacitors into a
-node held by a leakage keeper. A PMOS gated by VH sits in the kick path, so a drain edge in normal mode
-cannot start it. FSEN comes from a drain detector with hysteresis: it rises once DRAIN passes about 1.8 V
-and falls below about 1.1 V or when VS returns.
+0.47 uA at typical. Two start-up paths work into NB. A static one starts the core at any rate of supply
+loss: once VH has gone, a stacked pair of 50 um long PMOS gated by VH lifts a node STX with tens of nA
+(about 0.3 uA at DRAIN = 3.6 V), and STX drives a small follower from DRAIN into NB. When the core runs,
+two NB units pull STX back to ground. The falling VS and VH and a rising DRAIN also kick the core through
+0.1 pF capacitors into a node held by a leakage keeper, which speeds up a fast loss. A PMOS gated by VH
+sits in that kick path, so a drain edge in normal mode cannot start it.
+
+The hold-off is driven by a VS detector on DRAIN. Its input NMOS on VS works against the same kind of
+weak pull-up, so its output HOLD sits at DRAIN while VS is present and drops once VS falls below about one
+hv threshold. Four more input units, switched in by HOLD, give it hysteresis, so the release snaps over
+instead of letting go gradually. HOLD shunts NB, keeps STX low and clears FSEN. With VS and VH present
+neither weak pull-up conducts, so standby pays nothing for the static start-up. FSEN comes from a drain
+detector with hysteresis: it rises once DRAIN passes about 1.8 V and falls below about 1.1 V or when VS
+returns. FSEN also holds the driver's pull-down off, so a VH that decays slowly cannot hold GATE against
+I_CH.
 
 The ring has five stages starved by two NB and two PB units each, with a 60 fF cap_cmim per stage. It
 runs at 2.0 MHz at typical, 1.3 MHz at slow_cold and 3.2 MHz at fast_hot. A starved buffer and two
@@ -46,8 +57,53 @@ to PGND. The loop crosses over near 0.28 MHz with about 88 degrees of phase marg
 run of the regulator alone (schematic) made while designing. That run's deck is not in the
 repository, and the model bench's ugf_ratio is meant to replace it.
 
-The whole circuit holds 137 MOS devices of its own, and the failsafe benches add four in the kit's
-input buffer, below the 150 that keeps a 75 us run near three CPU minutes.
+The whole circuit holds 158 MOS devices of its own (two of them shorted dummies beside the regulator's
+pair), and the failsafe benches add four in the kit's input buffer. That is above the 150 that the plan
+set to keep a 75 us run near three CPU minutes. The static start-up and the VS detector added twelve, and
+splitting the regulator's pair into units for matching added eight. The README gives the CPU time that
+one run now takes.
+
+Drawn core
+----------
+
+The ring, the pump and the regulator with C_COMP are drawn by ``layout/core.py``, one gdstk script that
+places the kit's own PCells (made in KLayout one at a time) and wires them by hand. ``make layout``
+writes ``build/gds/ring.gds``, ``pump.gds`` and ``regulator.gds``, and ``make picture`` draws
+``doc/core.png`` from them with ``layout/picture.py``.
+
+.. image:: core.png
+   :width: 600
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Matching drawn
+   * - ring
+     - 100 um by 14 um
+     - five identical 13.5 um stage slices, each with its 60 fF cap_cmim over its own devices, the phase
+       buffers after the fifth
+   * - pump
+     - 77 um by 138 um
+     - the two doubler halves and their flying capacitors as mirror images about the block's axis,
+       with STOP on the axis
+   * - regulator
+     - 140 um by 284 um
+     - the steering pair as four 10 um units each in D A B B A A B B A D order with shorted end dummies,
+       the degeneration resistors as two segments each in A B B A order, the four divider resistors as
+       ten straight segments each in 0123 3210 order, the tail units together
+
+Every whole-circuit bench simulates the three blocks from their extracted netlists (Magic, capacitance
+only), and each block has its own analog sign-off configuration in ``signoff/`` with DRC, LVS and one
+row from its block bench. The bias, driver, level shifter and switch are not drawn.
+
+Known limits
+------------
+
+With VS lost and VH still present the switch keeps the state that IN last set, so with IN low it stays
+off. The failsafe acts only once both supplies are gone, as the specification asks. A mode for the
+loss of VS alone is later work.
 
 Changes from the plan
 ---------------------
@@ -61,3 +117,5 @@ Changes from the plan
 * There is no I_CH boost until the regulator first conducts. The switch turns on within 10.2 us at
   slow_cold without it.
 * The bias start is counted from VS falling through 90%, since the hold-off lets go above VS/2 when cold.
+* The bias has a static start-up path beside the kicks, and the VS hold-off is a detector with
+  hysteresis rather than an NMOS gated by VS.

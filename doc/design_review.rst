@@ -75,3 +75,80 @@ bench or run that now covers it. Figures quoted elsewhere name their run.
      - 1 ns step limit, at most 150 MOS devices in the failsafe netlist, circuit faults aimed at short
        benches.
      - CI wall time, recorded in the README (626 s on 8 cores).
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit on transistors was reviewed by reading its netlists and benches and by
+whole-circuit runs outside the project's benches. A second review of the plan found two more cases,
+listed after these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R9
+     - serious
+     - The failsafe benches started 3 us after a power-up, so the start-up node had not come to rest and
+       the bias started anyway. With the kick capacitors cut to 1 um by 1 um the bench still met every
+       row, while the same circuit started from standby never turned on.
+     - Every failsafe run starts from the standby operating point, and the bias has a static start-up.
+     - Both failsafe benches and ``slow_loss`` from the standby operating point at every corner, and
+       the recorded runs with the kick capacitors removed (doc/records.rst).
+   * - R10
+     - serious
+     - VS and VH decaying with a 300 us time constant, IN low. The switch turned on 251 us (slow_cold)
+       and 324 us (typical) after VS fell through 50%.
+     - A static start-up from DRAIN, off while VH is present and cut once the core runs. A VS detector
+       with hysteresis drives the hold-off. FSEN holds the driver's pull-down off.
+     - ``slow_loss`` at every corner with the project's rows ``slow_loss_on`` (at most 40 us from VS
+       falling through 0.4 V) and ``slow_loss_drain_min`` and ``slow_loss_drain_max``. The slow VBAT
+       rise is recorded outside CI.
+   * - R11
+     - moderate
+     - The switching bench measured only delays, so a gate that stopped at 1.5 V still met them.
+     - The bench prints the gate and drain levels near the end of the on pulse.
+     - The project's rows ``gate_on_level`` (VH less GATE within -0.05 to 0.1 V) and
+       ``drain_on_level`` (at most 0.4 V).
+   * - R12
+     - moderate
+     - The level shifter was never run with VH = 3.6 V at slow_cold, where its pull-ups are strongest.
+     - None needed in the circuit.
+     - The project's rows ``delay_on_vh``, ``delay_off_vh``, ``gate_on_level`` and ``drain_on_level``
+       with VH at 3.0 V and 3.6 V at every corner.
+   * - R13
+     - moderate
+     - VBAT = 3.6 V with VH = 3.0 V gives the PMOS gated by VH 0.6 V of drive, which leaked into NB
+       after each switch-off edge.
+     - The kick path's VH switch is now 2 um by 4 um, and the static start-up's pull-up is two 50 um
+       long PMOS in series.
+     - The project's row ``standby_current_vbat_high`` at every corner, 27 C.
+   * - R14
+     - minor
+     - A fast VBAT drop of 0.4 V takes DRAIN below the 1.1 V FSEN trip and restarts the failsafe.
+     - Recorded, see doc/records.rst.
+     - One run at fast_hot, outside CI.
+   * - R15
+     - minor
+     - With VS lost and VH present the switch keeps the state that IN last set.
+     - Recorded as a known limit in doc/design.rst.
+     - None, the specification asks for the failsafe only when both supplies are lost.
+   * - S1
+     - serious
+     - A slow supply loss never lights the lamp, because the bias starts only on fast edges (the same
+       fault as R10, also with a slow VBAT rise while VS and VH are dead).
+     - As R10.
+     - As R10, and the recorded slow VBAT rise.
+   * - S2
+     - serious
+     - The supply-loss rows and the model comparison ran on schematics only, so layout parasitics on the
+       pump or the sense node could move the regulated drain unseen.
+     - The ring, pump and regulator are drawn, and every whole-circuit bench simulates their extracted
+       netlists at every corner. The model is not built yet.
+     - Every locked failsafe row and the ``slow_loss`` rows, on the extracted core. The model's row
+       ``model_agreement`` stays in signoff/pending.
