@@ -45,8 +45,8 @@ crossings: layout
 	benches/records/run.sh crossings
 
 # main job: supply loss with IN low, typical corner
-failsafe: setup
-	signoff sim signoff/towdrive.toml failsafe_low --corner typical
+failsafe: layout
+	signoff sim signoff/towdrive.toml failsafe_low --corner typical --samples 0
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -28,6 +28,23 @@ GATE once DRAIN falls toward 1.6 V. The switch closes the loop, and the gate cap
 dominant pole. Each block is one hand-written subcircuit in `cells/`, and `cells/towdrive.spice` holds
 only instances.
 
+## Blocks
+
+| Block | Subcircuit | Drawn | In the whole-circuit benches |
+|---|---|---|---|
+| level_shifter | `cells/level_shifter.spice` | no | schematic with estimated wire loads |
+| driver | `cells/driver.spice` | no | schematic with estimated wire loads |
+| bias | `cells/bias.spice` | no | schematic with estimated wire loads |
+| ring | `cells/ring.spice` | yes, `layout/core.py` | extracted layout |
+| pump | `cells/pump.spice` | yes, `layout/core.py` | extracted layout |
+| regulator | `cells/regulator.spice` | yes, `layout/core.py` | extracted layout |
+| switch | `cells/switch.spice` | no | schematic with estimated wire loads |
+
+The drawn core (ring, pump, and regulator with C_COMP) is one gdstk script that places the kit's PCells
+and wires them by hand. Each drawn block has its own analog configuration (`signoff/ring.toml`,
+`signoff/pump.toml`, `signoff/regulator.toml`) with DRC, LVS and one row from its block bench on the
+extracted netlist. `doc/core.png`, made by `layout/picture.py` from the GDS, shows it.
+
 ## Ports
 
 | Port | Direction | Range | Description |
@@ -87,24 +104,31 @@ Two commands do all the set-up on a fresh machine (each makes a virtual environm
 | `make failsafe` | The main job: the supply-loss bench with IN low at the typical corner, printing its figures |
 | `make test` | Builds the sizing tables, runs the Python tests, then `signoff run` on each configuration in `signoff/` |
 
-`make blocks CORNER=slow_cold` runs each block's own bench in `benches/blocks/` at one corner, and
-`make tables` writes the gm/ID and delay tables into `build/tables`. CI runs `.ci/run`, which installs
-what it uses, calls `make test`, prints `signoff/pending` and fails on `SIGNOFF FAIL`.
+| Command | What it does |
+|---|---|
+| `make layout` | Draws the ring, pump and regulator into `build/gds` (also part of `make test`) |
+| `make blocks CORNER=slow_cold` | Each block's own bench at one corner, the drawn ones on their extracted layout |
+| `make records` | The runs kept outside CI: slow VBAT rise, 0.4 V VBAT drop, start-up without the kick capacitors |
+| `make crossings` | failsafe_low, failsafe_high and switching at slow and 85 C and at fast and -40 C |
+| `make picture` | Redraws `doc/core.png` from the GDS |
+| `make tables` | Writes the gm/ID and delay tables into `build/tables` |
 
-On 8 cores the whole of `.ci/run` took 626 s of wall time in that clean-clone run (2026-12-22). One
-failsafe_low run at typical takes 193 s of CPU time with one ngspice thread
-(measured with `/usr/bin/time` outside CI on the same commit), within the 4 minutes aimed at.
+The results of `make records` and `make crossings` are kept in `doc/records.rst`. CI runs `.ci/run`,
+which installs what it uses, calls `make test`, prints `signoff/pending` and fails on `SIGNOFF FAIL`.
+
+CI_TIME_PLACEHOLDER
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One subcircuit per block, and the top cell |
-| `benches/` | The sign-off benches (plain ngspice decks), their waveform figures, and the block benches |
+| `layout/` | The gdstk script of the drawn core and the script of its picture |
+| `benches/` | The sign-off benches (plain ngspice decks), their waveform figures, the block benches, and the runs kept outside CI in `benches/records/` |
 | `sizing/` | The gm/ID and delay sweeps |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | The design review table, sizing notes and one note per design failure |
-| `tests/` | Tests of the project's own measurement and table code |
+| `signoff/` | The configurations, the locked limits and the pending list |
+| `doc/` | The design, the design review table, the recorded runs, sizing notes and one note per design failure |
+| `tests/` | Tests of the project's own measurement and table code, and the planted faults in `tests/faults/` |
 
-What is not built yet (the behavioural model and datasheet, the drawn core, planted faults, the current
-limit and thermal shutdown) is listed in `signoff/pending`, which CI prints.
+What is not built yet (the behavioural model and datasheet, the model-moving fault, the current limit
+and thermal shutdown) is listed in `signoff/pending`, which CI prints, with every plan budget not yet met.
