@@ -1,4 +1,4 @@
-* bias: beta multiplier, kick start-up, VS hold-off and FSEN, all on DRAIN
+* bias: beta multiplier, static and kick start-up, VS detector and FSEN, all on DRAIN
 .subckt bias DRAIN VS VH FSEN NB PB VSS
 
 * core
@@ -14,7 +14,7 @@ XM4 NB PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; unit, feeds the NB diode
 * the core runs, the PB unit XH7 adds I_B to the weak pull-up, because that pull-up shrinks as DRAIN
 * falls into regulation and would otherwise let a slowly decaying VS take HOLD back. VS must then rise
 * well above the trip point, far enough for five units to sink I_B, before HOLD returns.
-XH1 VSB VH WEAK DRAIN sg13_hv_pmos w=0.5u l=50u ; shares XS1, tens of nA with VH gone
+XH1 VSB VH WEAK WEAK sg13_hv_pmos w=0.5u l=50u ; shares XS1, tens of nA with VH gone
 XH2 VSB VS VSS VSS sg13_hv_nmos w=1u l=1u ; trips where it carries the weak pull-up current
 XH3 VSB VS HYST VSS sg13_hv_nmos w=4u l=1u ; hysteresis, four XH2 units
 XH4 HYST HOLD VSS VSS sg13_hv_nmos w=1u l=0.6u ; switches the hysteresis units
@@ -28,10 +28,12 @@ XM5 NB HOLD VSS VSS sg13_hv_nmos w=4u l=1u ; sinks any start-up current while VS
 * static start-up
 * The weak pull-up runs only once VH has gone, so standby pays nothing for it. STX then rises and the
 * follower XS5 lifts NB until the core runs and its two NB units in XS3 take STX back to ground. At
-* DRAIN = 3.6 V the pull-up gives about 0.3 uA, below the 1 uA of XS3. The start-up feeds NB, not PB,
+* DRAIN = 3.6 V the pull-up gives about 0.6 uA, below the 1 uA of XS3. The start-up feeds NB, not PB,
 * because the drain detector reads a live PB with a dead NB as a high drain and would raise FSEN early.
-XS1 WEAK VH DRAIN DRAIN sg13_hv_pmos w=0.5u l=50u ; stacked pair, tens of nA at DRAIN = 1.6 V, no leak at VH = 3.0 V
-XS2 STX VH WEAK DRAIN sg13_hv_pmos w=0.5u l=50u ; second of the stack
+* XS2 and XH1 sit in a well of their own on WEAK. With their well on DRAIN, a fast drain fall in
+* normal mode at VBAT = 3.6 V and VH = 3.0 V stopped the solver with "timestep too small".
+XS1 WEAK VH DRAIN DRAIN sg13_hv_pmos w=0.5u l=50u ; stacked pair, about 60 nA at DRAIN = 1.6 V, leaks little at VH = 3.0 V
+XS2 STX VH WEAK WEAK sg13_hv_pmos w=0.5u l=50u ; second of the stack
 XS3 STX NB VSS VSS sg13_hv_nmos w=2u l=4u m=2 ; two NB units, beat the pull-up at any DRAIN
 XS4 STX HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; keeps the start-up off while VS is present
 XS5 DRAIN STX NB VSS sg13_hv_nmos w=0.5u l=2u ; start-up follower into NB

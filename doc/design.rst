@@ -23,7 +23,7 @@ Failsafe
 The bias is a beta multiplier with eight NMOS units over about 220 kohm of rppd, for I_B of about
 0.47 uA at typical. Two start-up paths work into NB. A static one starts the core at any rate of supply
 loss: once VH has gone, a stacked pair of 50 um long PMOS gated by VH lifts a node STX with tens of nA
-(about 0.3 uA at DRAIN = 3.6 V), and STX drives a small follower from DRAIN into NB. When the core runs,
+(about 0.6 uA at DRAIN = 3.6 V), and STX drives a small follower from DRAIN into NB. When the core runs,
 two NB units pull STX back to ground. The falling VS and VH and a rising DRAIN also kick the core through
 0.1 pF capacitors into a node held by a leakage keeper, which speeds up a fast loss. A PMOS gated by VH
 sits in that kick path, so a drain edge in normal mode cannot start it.

@@ -14,9 +14,11 @@ from a power-up. Three things added up:
 Fixes, all in the circuit:
 
 * A static start-up in the bias. A stacked pair of long PMOS gated by VH feeds a node STX once VH has
-  gone (tens of nA at DRAIN = 1.6 V, about 0.3 uA at 3.6 V), and STX turns on a small NMOS that pulls
-  PB down until the core runs and two NB units take STX back to ground. The pull-up is off while VH is
-  present, so standby pays nothing for it. The kick path stays, and speeds up a fast loss.
+  gone (about 60 nA at DRAIN = 1.6 V and 0.6 uA at 3.6 V), and STX drives a small follower from DRAIN
+  into NB until the core runs and two NB units take STX back to ground. The pull-up is off while VH is
+  present, so standby pays nothing for it. The kick path stays, and speeds up a fast loss. A first cut
+  pulled PB down instead, which the drain detector read as a high drain, so FSEN rose before the core
+  ran and the ring's first cycle reached 6.7 MHz (failsafe_low at typical, schematic).
 * A VS detector on DRAIN drives the hold-off. Its input NMOS on VS works against the same kind of weak
   pull-up, and four more units switched in by HOLD give it hysteresis, so HOLD snaps from DRAIN to 0
   near one hv threshold of VS and comes back only above it. HOLD now gates the NB shunt, the start-up
