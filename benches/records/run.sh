@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
-# Runs kept outside CI. Each run gets its own copy of the tree under build/records, so that signoff's
-# run folders never collide, and prints its figures to build/records/NAME.log.
+# Runs kept outside CI. Each run gets its own copy of the tree under build/records/SET, so that
+# signoff's run folders never collide, and prints its figures to build/records/SET/NAME.log.
 set -u
 cd "$(dirname "$0")/../.."
-out=build/records
+out=build/records/${1:-all}
 mkdir -p "$out"
 
 run() {
