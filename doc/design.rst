@@ -38,7 +38,7 @@ returns. FSEN also holds the driver's pull-down off, so a VH that decays slowly 
 I_CH.
 
 The ring has five stages starved by two NB and two PB units each, with a 60 fF cap_cmim per stage. It
-runs at 2.0 MHz at typical, 1.3 MHz at slow_cold and 3.2 MHz at fast_hot. A starved buffer and two
+runs at 1.93 MHz at typical, 1.22 MHz at slow_cold and 3.03 MHz at fast_hot, with the drawn ring. A starved buffer and two
 inverters give PHI and PHIB.
 
 The pump is a cross-coupled doubler with two 2 pF flying capacitors into a 4 pF reservoir VCP, which a
@@ -114,8 +114,8 @@ Changes from the plan
 * The regulator's reference is flat near 0.82 V, not 1.15 V, because at the unit current the hv NMOS Vgs
   falls only about 0.42 mV/K. DRAIN is halved by a divider instead of being compared with a scaled
   reference.
-* There is no I_CH boost until the regulator first conducts. The switch turns on within 10.2 us at
-  slow_cold without it.
+* There is no I_CH boost until the regulator first conducts. The switch turns on within 14.3 us at
+  slow_cold without it, in the clean-clone CI run named in the README.
 * The bias start is counted from VS falling through 90%, since the hold-off lets go above VS/2 when cold.
 * The bias has a static start-up path beside the kicks, and the VS hold-off is a detector with
   hysteresis rather than an NMOS gated by VS.

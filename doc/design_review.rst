@@ -74,7 +74,7 @@ bench or run that now covers it. Figures quoted elsewhere name their run.
        multiply CI time.
      - 1 ns step limit, at most 150 MOS devices in the failsafe netlist, circuit faults aimed at short
        benches.
-     - CI wall time, recorded in the README (626 s on 8 cores).
+     - CI wall time, recorded in the README.
 
 Review of the first circuit
 ---------------------------
@@ -98,8 +98,9 @@ listed after these.
        the bias started anyway. With the kick capacitors cut to 1 um by 1 um the bench still met every
        row, while the same circuit started from standby never turned on.
      - Every failsafe run starts from the standby operating point, and the bias has a static start-up.
-     - Both failsafe benches and ``slow_loss`` from the standby operating point at every corner, and
-       the recorded runs with the kick capacitors removed (doc/records.rst).
+     - Both failsafe benches and ``slow_loss`` from the standby operating point at every corner, met in
+       the clean-clone CI run, and the runs with the kick capacitors removed at slow_cold, which start
+       and regulate (doc/records.rst).
    * - R10
      - serious
      - VS and VH decaying with a 300 us time constant, IN low. The switch turned on 251 us (slow_cold)
@@ -107,8 +108,9 @@ listed after these.
      - A static start-up from DRAIN, off while VH is present and cut once the core runs. A VS detector
        with hysteresis drives the hold-off. FSEN holds the driver's pull-down off.
      - ``slow_loss`` at every corner with the project's rows ``slow_loss_on`` (at most 40 us from VS
-       falling through 0.4 V) and ``slow_loss_drain_min`` and ``slow_loss_drain_max``. The slow VBAT
-       rise is recorded outside CI.
+       falling through 0.4 V) and ``slow_loss_drain_min`` and ``slow_loss_drain_max``. In the
+       clean-clone CI run the switch is on before VS reaches 0.4 V at every corner, and the drain
+       settles at 1.527 to 1.679 V. The slow VBAT rise is recorded outside CI.
    * - R11
      - moderate
      - The switching bench measured only delays, so a gate that stopped at 1.5 V still met them.
@@ -131,8 +133,8 @@ listed after these.
    * - R14
      - minor
      - A fast VBAT drop of 0.4 V takes DRAIN below the 1.1 V FSEN trip and restarts the failsafe.
-     - Recorded, see doc/records.rst.
-     - One run at fast_hot, outside CI.
+     - None needed. DRAIN dips to 1.178 V, above the trip, FSEN stays high and the switch stays on.
+     - One run at fast_hot, outside CI (doc/records.rst).
    * - R15
      - minor
      - With VS lost and VH present the switch keeps the state that IN last set.

@@ -4,7 +4,8 @@ Runs outside CI
 These runs are too long for CI or are made once. Each ran on its own copy of the tree, started by
 ``benches/records/run.sh`` through ``make records`` or ``make crossings``, with the ring, pump and
 regulator simulated from their extracted layout and every other block as its schematic. Figures are
-from the runs of 2026-12-22 named below.
+from the ``make records`` and ``make crossings`` runs of 2026-12-22 on the commit that put XS2 and XH1
+in a well on WEAK, the one that CI signed off.
 
 Start-up without the kick capacitors
 ------------------------------------
@@ -20,22 +21,58 @@ This is the test of the design review's R9.
      - Result
    * - failsafe_low, kick capacitors removed
      - slow_cold
-     - NO_KICK_RESULT
+     - switch on 14.5 us after VS falls through 50%, settled 16.9 us, drain 1.660 to 1.680 V, bias
+       start 1.52 us
    * - slow_loss, kick capacitors removed
      - slow_cold
-     - NO_KICK_SLOW_RESULT
+     - switch on as VS falls through 0.566 V, before it reaches 0.4 V, drain settled 1.657 to 1.679 V
 
 VBAT drop of 0.4 V in failsafe
 ------------------------------
 
 ``vbat_drop`` is failsafe_low with the 60 us VBAT step made 0.4 V downward, run at fast_hot (R14).
-VBAT_DROP_RESULT
+DRAIN falls to 1.178 V, above the FSEN trip near 1.1 V, so FSEN stays high, the switch stays on and the
+failsafe does not restart. The gate dips only to 1.40 V, and DRAIN is back within 10 mV of its new
+level of 1.485 V 1.7 us after the drop. Before the drop the run meets every row of failsafe_low at
+fast_hot (drain 1.469 to 1.489 V). No fix was needed.
 
 Slow VBAT rise with VS and VH dead
 ----------------------------------
 
 ``slow_rise`` ramps VBAT from 0 to 3.0 V in 1 ms at slow_cold with VS, VH and IN at 0 (R10).
-SLOW_RISE_RESULT
+The bias starts from the static path alone, FSEN rises at 623 us when VBAT has reached 1.87 V, the switch
+turns on, and over the last 50 us DRAIN is regulated between 1.653 and 1.680 V while VBAT finishes its
+ramp and stays at 3.0 V.
+
+Bias block bench
+----------------
+
+``make blocks`` runs the bias's own bench through ``benches/records/records.toml``. After the static
+start-up and the VS detector went in, its operating point failed at typical and slow_cold until the
+bench gave the new nodes (HOLD, WEAK, VSB, STX) their ``.nodeset`` and 1 Tohm to ground from every node,
+as the whole-circuit benches do. Then, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias start, IN low / IN high (us)
+     - NB peak on a normal-mode drain edge (mV)
+     - Standby current, DRAIN at VBAT (nA)
+   * - typical
+     - 1.07 / 11.5
+     - 20
+     - 0.36
+   * - slow_cold
+     - 1.11 / 11.5
+     - 28
+     - 0.32
+   * - fast_hot
+     - 1.05 / 11.4
+     - 18
+     - 0.76
+
+The IN-high start counts from the loss, and the bench's drain rises only at 15 us.
 
 Crossings
 ---------
@@ -44,4 +81,81 @@ The locked corners pair slow with cold and fast with hot. ``make crossings`` run
 failsafe_high and switching at the other two pairings, with each corner's supplies and the temperature
 swapped (``--at temp=85`` on slow_cold, ``--at temp=-40`` on fast_hot).
 
-CROSSINGS_RESULT
+Every locked limit that applies is met at both crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Slow, 85 C
+     - Fast, -40 C
+   * - failsafe_low: on, settled (us)
+     - 12.5, 14.8
+     - 8.3, 12.2
+   * - failsafe_low: drain (V), ripple (mV)
+     - 1.594 to 1.609, 14.4
+     - 1.516 to 1.540, 23.1
+   * - failsafe_low: ring (MHz), overshoot ratio
+     - 1.73, 0.057
+     - 2.15, 0.083
+   * - failsafe_high: on, settled (us)
+     - 12.4, 14.7
+     - 8.4, 12.4
+   * - failsafe_high: drain (V), ripple (mV)
+     - 1.595 to 1.609, 13.5
+     - 1.516 to 1.540, 23.4
+   * - switching at VH = 3.0 V: on, off (ns)
+     - 13.1, 5.7
+     - 5.5, 3.2
+   * - switching at VH = 3.6 V: on, off (ns)
+     - 9.5, 6.0
+     - 3.9, 3.3
+
+The gate stays within 5 uV of VH at the end of the on pulse and the drain at or below 0.29 V in every
+switching run. The project's stress bound reaches 3.93 V in switching at VH = 3.6 V, as it does on
+the locked corners.
+
+Extracted core against schematic
+--------------------------------
+
+failsafe_low at each corner on the commit that CI signed off, once with the ring, pump and regulator
+extracted (the clean-clone CI run) and once all schematic (``signoff sim ... --schematic``, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical, extracted / schematic
+     - slow_cold, extracted / schematic
+     - fast_hot, extracted / schematic
+   * - t_on_us
+     - 10.81 / 10.69
+     - 14.35 / 14.22
+     - 8.35 / 8.22
+   * - t_settle_us
+     - 12.97 / 12.79
+     - 16.77 / 16.58
+     - 13.11 / 12.61
+   * - drain (V)
+     - 1.558 to 1.576 / 1.557 to 1.575
+     - 1.660 to 1.679 / 1.658 to 1.678
+     - 1.469 to 1.489 / 1.473 to 1.487
+   * - ripple_mv
+     - 17.7 / 18.0
+     - 19.1 / 19.8
+     - 20.5 / 13.9
+   * - ring_mhz
+     - 1.93 / 2.14
+     - 1.22 / 1.35
+     - 3.02 / 3.40
+   * - i_drain_ua
+     - 11.3 / 12.3
+     - 8.1 / 8.0
+     - 17.2 / 18.9
+   * - overshoot_ratio
+     - 0.068 / 0.053
+     - 0.059 / 0.048
+     - 0.077 / 0.059
+
+The drawn ring's wiring slows it by about 10%, and the loop rings a little more after the VBAT step,
+still far inside the 0.3 limit. The regulated drain moves by at most 4 mV.

@@ -1,7 +1,7 @@
 * bias block testbench
 .include cells/bias.spice
 
-.options method=gear reltol=1e-4 itl1=1000 itl6=1000
+.options method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12
 
 * supplies: VS and VH fall in 1 us at 5 us
 Vvs vs_src 0 PWL(0 {vdd} 5u {vdd} 6u 0)
@@ -63,9 +63,15 @@ XLnb_edge 0 nb_edge 0 0 sg13_hv_nmos w=2u l=4u m=24
 XLpb_edge drain_edge pb_edge drain_edge drain_edge sg13_hv_pmos w=4u l=4u m=12
 Cfsen_edge fsen_edge 0 0.1p
 
-* KICK and HIGH rest on leakage alone, so steer the operating point
+* KICK, HIGH and the VS detector rest on leakage alone, so steer the operating point
 .nodeset v(xsb.kick)={vbat} v(xlow.kick)={vbat} v(xhigh.kick)=0.3 v(xon.kick)=0.3 v(xedge.kick)=0.3 v(xramp.kick)={vbat}
 + v(xlow.high)=0 v(xhigh.high)=0 v(xsb.high)=0 v(xon.high)=0 v(xedge.high)=0 v(xramp.high)=0
++ v(xsb.hold)={vbat} v(xsb.weak)={vbat} v(xsb.vsb)=0 v(xsb.stx)=0
++ v(xlow.hold)={vbat} v(xlow.weak)={vbat} v(xlow.vsb)=0 v(xlow.stx)=0
++ v(xramp.hold)={vbat} v(xramp.weak)={vbat} v(xramp.vsb)=0 v(xramp.stx)=0
++ v(xhigh.hold)=0.3 v(xhigh.weak)=0.3 v(xhigh.vsb)=0 v(xhigh.stx)=0
++ v(xon.hold)=0.3 v(xon.weak)=0.3 v(xon.vsb)=0 v(xon.stx)=0
++ v(xedge.hold)=0.3 v(xedge.weak)=0.3 v(xedge.vsb)=0 v(xedge.stx)=0
 
 .save v(vs) v(drain_low) v(drain_high) v(fsen_low) v(fsen_high)
 .save i(Vdrain_low) i(Vdrain_high) i(Vrep_low) i(Vrep_high)

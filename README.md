@@ -58,38 +58,57 @@ extracted netlist. `doc/core.png`, made by `layout/picture.py` from the GDS, sho
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone (2026-12-22, the commit that set
-L = 0.6 um on the ring and pump NMOS, `signoff run signoff/towdrive.toml` inside `make test`), simulated
-on the schematic with estimated wire loads. None comes from an extracted layout or from the model, which
-are not built yet. "Worst" is the worst over typical, slow_cold and fast_hot, and over four fixed-seed
-mismatch samples at each where the row asks. The verdict of that run was `SIGNOFF OPEN`: 27 of 28 rows
-are met, and `model_agreement` is open because the model does not exist yet.
+All figures below come from one run of `.ci/run` on a clean clone (2026-12-22, the commit that put the
+start-up PMOS XS2 and XH1 in a well on WEAK, `signoff run signoff/towdrive.toml` inside `make test`).
+The ring, pump and regulator were simulated from their extracted layout (Magic, capacitance only), and
+the level shifter, driver, bias and switch as schematics with estimated wire loads. signoff labels such
+mixed runs "on the schematic". No figure comes from the model, which is not built yet. "Worst" is the
+worst over typical, slow_cold and fast_hot, and over four fixed-seed mismatch samples at each where the
+row asks. The verdict of that run was `SIGNOFF OPEN`: every locked row but `model_agreement` is met,
+and that one is open because the model does not exist yet. The three drawn blocks' own configurations
+ended in `SIGNOFF PASS`.
 
 | Row | Limit | Worst | Where | Typical |
 |---|---|---|---|---|
-| Switch on after supply loss (failsafe_on) | at most 40 us | 10.2 us | slow_cold | 6.7 us |
-| Drain settles, IN low / IN high | at most 40 us | 12.5 / 12.3 us | slow_cold | 8.7 / 8.3 us |
-| Regulated drain, lowest | at least 1.3 V | 1.469 V | fast_hot | 1.555 V |
-| Regulated drain, highest | at most 1.9 V | 1.678 V | slow_cold | 1.574 V |
-| Regulated drain with mismatch | 1.3 to 1.9 V | 1.468 to 1.731 V | fast_hot, slow_cold | |
-| Drain ripple, peak to peak | at most 150 mV | 21.9 mV | slow_cold | 19.2 mV |
-| Ring frequency, highest cycle | at most 5 MHz | 3.17 MHz | fast_hot | 2.03 MHz |
-| Switch gate peak, failsafe IN low / IN high | at most 3.7 V | 2.26 / 3.60 V | slow_cold, fast_hot | |
+| Switch on after supply loss (failsafe_on) | at most 40 us | 14.3 us | slow_cold | 10.8 us |
+| Drain settles, IN low / IN high | at most 40 us | 16.8 / 17.1 us | slow_cold | 13.0 / 12.9 us |
+| Regulated drain, lowest | at least 1.3 V | 1.469 V | fast_hot | 1.558 V |
+| Regulated drain, highest | at most 1.9 V | 1.679 V | slow_cold | 1.576 V |
+| Regulated drain with mismatch | 1.3 to 1.9 V | 1.431 to 1.701 V | fast_hot, slow_cold | |
+| Drain ripple, peak to peak, IN low / IN high | at most 150 mV | 20.5 / 23.3 mV | fast_hot, slow_cold | 17.7 / 17.7 mV |
+| Ring frequency, highest cycle | at most 5 MHz | 3.03 MHz | fast_hot | 1.93 MHz |
+| Switch gate peak, failsafe IN low / IN high | at most 3.7 V | 1.58 / 3.60 V | fast_hot | 1.48 / 3.30 V |
 | Switch gate peak, switching | at most 3.7 V | 3.600 V | fast_hot | 3.300 V |
-| Delay IN to drain, on / off (VS = 1.08 V) | at most 300 ns | 9.6 / 4.6 ns | slow_cold | 7.1 / 4.4 ns |
-| Failsafe current from the drain | at most 20 uA (typical) | | | 11.9 uA |
-| Standby current, 27 C | at most 50 nA | 1.94 nA | fast_hot | 1.26 nA |
-| Standby current, fast_hot at 85 C (stretch) | at most 200 nA | 12.9 nA | fast_hot | |
-| Bias start, IN low / IN high | at most 40 us | 0.45 / 0.55 us | fast_hot | 0.35 / 0.54 us |
+| Delay IN to drain, on / off (VS = 1.08 V) | at most 300 ns | 9.6 / 4.6 ns | slow_cold | 7.2 / 4.4 ns |
+| Failsafe current from the drain | at most 20 uA (typical) | | | 11.3 uA |
+| Standby current, 27 C | at most 50 nA | 2.21 nA | fast_hot | 1.63 nA |
+| Standby current, fast_hot at 85 C (stretch) | at most 200 nA | 12.8 nA | fast_hot | |
+| Bias start, IN low / IN high | at most 40 us | 1.51 / 1.51 us | slow_cold | 1.47 / 1.47 us |
 | Bias core current | at least 100 nA | 357 nA | slow_cold | 474 nA |
-| Loop overshoot ratio after a 0.1 V VBAT step | at most 0.3 | 0.058 | fast_hot | 0.052 |
+| Loop overshoot ratio after a 0.1 V VBAT step | at most 0.3 | 0.077 | fast_hot | 0.068 |
 
-The project's own figures from the same run: the current into the dead VH pin stays below 0.071 uA
-(ring-period average, fast_hot), VCP peaks at 3.60 V (fast_hot, where DRAIN starts at 3.6 V), and the
-stress bound reads up to 3.92 V (switching at fast_hot), above the 3.6 V aimed at. That bound takes any
-two nets, not the terminals of one device, and a per-device check is listed as open in
-`signoff/pending`. The gate peak of 2.26 V with IN low comes from the power-up at the start of the bench
-(see `doc/notes/power-up-gate-glitch.rst`).
+The project's own rows, from the same run:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| slow_loss: switch on after VS falls through 0.4 V | 0 to 40 us | 0 us (on as VS passes 0.42 to 0.56 V) | every corner |
+| slow_loss: settled drain | 1.3 to 1.9 V | 1.527 to 1.679 V | fast_hot, slow_cold |
+| Delay IN to drain with VH at 3.0 V and 3.6 V, on / off | at most 300 ns | 9.6 / 4.9 ns | slow_cold |
+| VH less GATE at the end of the on pulse | -0.05 to 0.1 V | 3 uV | |
+| Drain at the end of the on pulse | at most 0.4 V | 0.302 V | fast_hot, VH = 3.0 V |
+| Standby current with VBAT 3.6 V over VH 3.0 V, 27 C | at most 50 nA | 2.56 nA | fast_hot |
+
+The drawn blocks' own rows, each on its extracted layout alone: the ring runs at most 2.41 MHz
+(`ring_frequency_block`, fast_hot), VCP stands at least 0.48 V above GATE (`vcp_headroom_block`,
+fast_hot), and V_REG lies between 1.511 and 1.678 V (`v_reg_block`, fast_hot and slow_cold).
+
+Further figures of the failsafe benches in the same run: the current into the dead VH pin reaches
+0.23 uA (ring-period average, fast_hot) while DRAIN falls, which is displacement current through the
+gates of the start-up PMOS gated by VH, and VCP peaks at 3.60 V (fast_hot, where DRAIN starts at
+3.6 V). The stress bound reads up to 3.93 V (switching at VH = 3.6 V), above the 3.6 V aimed at. That
+bound takes any two nets, not the terminals of one device, and a per-device check is listed as open in
+`signoff/pending`. The runs kept outside CI (start-up without the kick capacitors, a slow VBAT rise, a
+0.4 V VBAT drop, and the crossings of process and temperature) are in `doc/records.rst`.
 
 ## Running it
 
@@ -116,7 +135,12 @@ Two commands do all the set-up on a fresh machine (each makes a virtual environm
 The results of `make records` and `make crossings` are kept in `doc/records.rst`. CI runs `.ci/run`,
 which installs what it uses, calls `make test`, prints `signoff/pending` and fails on `SIGNOFF FAIL`.
 
-CI_TIME_PLACEHOLDER
+On 8 cores the whole of `.ci/run` took 1720 s of wall time and 137 CPU minutes in that clean-clone
+run, while the runs of `make records` shared the machine. An earlier clean-clone run of the same
+benches, with one other simulation beside it, took 1455 s and failed only on a solver stop that the
+WEAK well then removed. One failsafe_low run takes 5.1 minutes of CPU time at slow_cold and 6.5 at
+fast_hot with one ngspice thread (`time` on `signoff sim` outside CI, extracted core), above the 4
+minutes aimed at, because the extracted regulator brings about 450 wiring capacitors.
 
 ## Layout of the repository
 
