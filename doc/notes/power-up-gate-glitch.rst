@@ -9,3 +9,7 @@ shifter's latch is not resolved while VS and VH are still low, so the driver pul
 VBAT is not up yet in the bench, so no load current flows. With VBAT present before VH, the switch would
 conduct for a fraction of a microsecond. The power-up order is not part of the specification, and the
 case is kept for the corner work.
+
+The failsafe benches now start from the standby operating point and no longer power up, so this
+glitch is no longer part of any row. The gate peak with IN low is now the failsafe's own, at most
+1.58 V (fast_hot, clean-clone CI run named in the README). The power-up order is still not benched.
