@@ -78,7 +78,7 @@ writes ``build/gds/ring.gds``, ``pump.gds`` and ``regulator.gds``, and ``make pi
    :header-rows: 1
 
    * - Block
-     - Size
+     - Bounding box of the drawn GDS
      - Matching drawn
    * - ring
      - 100 um by 14 um

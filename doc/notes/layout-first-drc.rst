@@ -17,6 +17,12 @@ here with its cause and the fix in ``layout/core.py``.
 * pSD.b. The pSD of two adjacent PMOS PCells were 0.15 um apart, under the 0.31 um space, so one pSD
   rectangle joins them.
 
+* Splitting an rppd changes its value. The kit adds a head of about 70 ohm at each end of every
+  segment, so the regulator's straight segments are slightly shorter than 1/n of the bent original
+  (250.41 um for 250 um, for example) and match it within 0.01%.
+* gdstk takes rotations in radians. A tap placed with ``rotation=90`` came out tilted and raised dozens
+  of odd errors, so rotations are written as multiples of ``math.pi / 2``.
+
 A trap of the sign-off configuration, too: a row of a block that runs from DRAIN alone failed with
 "the deck of bench ring never uses {vdd}", because VS takes no part in it. The row now gives that
 reason, and the ring, pump and regulator configurations all carry one.

@@ -22,3 +22,9 @@ Two traps met on the way, both in the solver rather than the circuit:
   long PMOS of the start-up is 50 um.
 * ``slow_loss`` with a 10 ns step limit stopped the same way at slow_cold while the gate charged, with
   and without the fix. With 2 ns it runs through.
+* The first clean-clone CI run stopped the same way in standby at fast_hot with VBAT = 3.6 V and
+  VH = 3.0 V, at the drain's fast fall when IN rises. XS2 and XH1 had their well on DRAIN while their
+  source sat on WEAK. They now sit in a well of their own on WEAK, and the second CI run passed.
+* With the extracted core a failsafe run takes 5 to 6.5 CPU minutes, and three runs sharing a loaded
+  machine ran past the benches' 10 minute limit. The failsafe benches now allow 30 minutes and
+  ``slow_loss`` 60.
