@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables layout picture blocks records crossings failsafe test pytest signoff clean
+.PHONY: all setup tables layout picture blocks records crossings failsafe sweeps test pytest signoff clean
 
 all: tables layout
 
@@ -47,6 +47,13 @@ crossings: layout
 # main job: supply loss with IN low, typical corner
 failsafe: layout
 	signoff sim signoff/towdrive.toml failsafe_low --corner typical --samples 0
+
+# model sweeps of VBAT, load and temperature, from block runs at each corner and temperature
+sweeps: layout
+	signoff sim benches/records/records.toml model_blocks --corner typical,slow_cold,fast_hot \
+	  --at temp=-40,0,27,85 --samples 0 --out build/model/blocks -j 4
+	@status=0; $(PYTHON) model/sweep.py build/model/blocks/spec/model_blocks/*/blocks.json \
+	  --out build/model/sweep.csv > build/model/sweep.log || status=$$?; cat build/model/sweep.log; exit $$status
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
