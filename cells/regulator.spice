@@ -85,5 +85,6 @@ XMT3 tail NB VSS VSS sg13_hv_nmos w=2u l=4u ; tail unit
 XMT4 tail NB VSS VSS sg13_hv_nmos w=2u l=4u ; tail unit
 
 * compensation
-XCC GATE PGND cap_cmim w=69u l=69u ; C_COMP, about 8 pF
+XCC1 GATE PGND cap_cmim w=60u l=60u ; C_COMP half, 10.8 pF in all keeps the loop below a fifth of the ring frequency at slow_cold
+XCC2 GATE PGND cap_cmim w=60u l=60u ; C_COMP half, a single MIM may not exceed 5625 um2
 .ends

@@ -523,7 +523,7 @@ def draw_regulator(devices_path):
         "switch": ("pmosHV", {"w": "40u", "l": "1u", "ng": 1}),
         "cap_reference": ("cmim", {"w": "10u", "l": "10u"}),
         "cap_divider": ("cmim", {"w": "25u", "l": "25u"}),
-        "cap_comp": ("cmim", {"w": "69u", "l": "69u"}),
+        "cap_comp": ("cmim", {"w": "60u", "l": "60u"}),
         "ptap_low": ("ptap1", {"w": "1u", "l": "40u"}),
         "ptap_high": ("ptap1", {"w": "1u", "l": "26u"}),
         "ntap_low": ("ntap1", {"w": "1u", "l": "14.5u"}),
@@ -700,7 +700,8 @@ def draw_regulator(devices_path):
             ("cap_reference", 70.0, 82.0, 10.0, "vref", "VSS", 88.0, 84.0),
             ("cap_divider", 70.0, 95.0, 25.0, "divider_top", "sense", 110.0, 103.0),
             ("cap_divider", 102.0, 95.0, 25.0, "sense", "VSS", 113.0, 100.0),
-            ("cap_comp", 70.0, 125.0, 69.0, "GATE", "PGND", 160.0, None)):
+            ("cap_comp", 70.0, 125.0, 60.0, "GATE", "PGND", 155.0, None),
+            ("cap_comp", 70.0, 192.0, 60.0, "GATE", "PGND", 222.0, None)):
         place(top, devices[name], x, y)
         rect(top, "topmetal1", x - 3.5, y_top - 1.0, x + 1.5, y_top + 1.0)
         rect(top, "metal5", x - 3.2, y_top - 0.6, x - 2.0, y_top + 0.6)
@@ -717,6 +718,10 @@ def draw_regulator(devices_path):
         wire(top, "metal2", [(bus_x[bottom_net], y_bottom), (x - 1.1, y_bottom)])
         via(top, bus_x[bottom_net], y_bottom, "metal2", "metal3")
         bus_y[bottom_net].append(y_bottom)
+
+    # C_COMP is split into two MIM halves, because one device may not exceed 5625 um2. Their bottom
+    # plates are joined on Metal5.
+    rect(top, "metal5", 80.0, 184.0, 120.0, 193.0)
 
     # buses and ports
     for net, ys in bus_y.items():
