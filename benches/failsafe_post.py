@@ -14,9 +14,6 @@ WINDOW = (45e-6, 60e-6)
 STEP_TIME = 60e-6
 DRAIN_LOW, DRAIN_HIGH = 1.3, 1.9
 BIAS_STARTED = 100e-9
-STRESS_NODES = ("vs", "vh", "drain", "v(xdut.gate)", "in", "v(xdut.vcp)", "v(xdut.xpump.t1)",
-                "v(xdut.xpump.t2)", "v(xdut.xpump.d1)", "v(xdut.xpump.d2)", "v(xdut.xpump.vhi)",
-                "v(xdut.xpump.bg)", "v(xdut.xpump.x)", "v(xdut.a)", "v(xdut.ab)")
 
 
 def vector(waves, name):
@@ -66,7 +63,6 @@ def figures(waves, overshoot):
     after = (t > loss + 2e-6) & np.isfinite(vh_average)
     result["i_vh_ua"] = float(np.max(np.abs(vh_average[after]))) * 1e6
     result["vcp_max_v"] = float(vector(waves, "v(xdut.vcp)").max())
-    result["stress_v"] = wf.spread([vector(waves, name) for name in STRESS_NODES] + [np.zeros_like(t)])
     return result
 
 

@@ -32,6 +32,7 @@ Xdut in vs vh drain pgnd vss towdrive
 .nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
 .tran 0.2n 3u 0 0.5n
 .save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(in) v(xdut.a) v(xdut.ab) v(xdut.vcp)
+.include benches/device_save.inc
 
 .control
 run
@@ -52,15 +53,6 @@ if (t_on <= 0) or (t_off <= 0) or (gate_on < 0) or (vh_on < 0) or (drain_on < 0)
 end
 let t_on_ns = t_on * 1e9
 let t_off_ns = t_off * 1e9
-* largest voltage between any two listed nodes at one time (elementwise max and min)
-let top = v(drain)
-let bottom = v(drain)
-foreach node xdut.gate vh vs in xdut.a xdut.ab xdut.vcp
-  let top = (top + v($node) + abs(top - v($node))) / 2
-  let bottom = (bottom + v($node) - abs(bottom - v($node))) / 2
-end
-let bottom = (bottom - abs(bottom)) / 2
-let stress_v = vecmax(top - bottom)
 echo "t_on_ns = $&t_on_ns"
 echo "t_off_ns = $&t_off_ns"
 echo "vg_max_v = $&vg_max"
@@ -68,7 +60,7 @@ echo "vg_max_v = $&vg_max"
 let vg_on_drop = vh_on - gate_on
 echo "vg_on_drop_v = $&vg_on_drop"
 echo "vd_on_v = $&drain_on"
-echo "stress_v = $&stress_v"
+.include benches/device_check.inc
 quit 0
 .endc
 .end

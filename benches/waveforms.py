@@ -140,9 +140,3 @@ def overshoot_ratio(time, value, step_time, final_span):
     first = float(np.max(deviation[:lobe_end]))
     second = float(-np.min(deviation[lobe_end:])) if lobe_end < deviation.size else 0.0
     return max(0.0, second) / first
-
-
-def spread(values):
-    """Largest voltage between any two of the given waveforms at one time."""
-    stack = np.vstack(values)
-    return float(np.max(np.max(stack, axis=0) - np.min(stack, axis=0)))

@@ -68,12 +68,6 @@ def test_overshoot_ratio_overdamped_is_zero():
     assert wf.overshoot_ratio(time, value, 10e-6, 3e-6) == pytest.approx(0.0, abs=1e-3)
 
 
-def test_spread_is_largest_difference_at_one_time():
-    a, b = np.array([0.0, 3.0, 1.0]), np.array([-0.2, 0.5, 3.4])
-    assert wf.spread([a, b]) == pytest.approx(2.5)
-    assert wf.spread([b, a]) == pytest.approx(2.5)
-
-
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(wf.MeasureError):
         wf.read_wrdata(tmp_path / "absent.txt")
@@ -97,9 +91,6 @@ def synthetic_failsafe(t_on_after_loss=12e-6, bias_after_loss=2e-6):
              "v(drain)": drain, "v(xdut.gate)": np.where(drain < 2, 1.5, 0.0), "v(in)": 0 * time,
              "v(xdut.phi)": phi, "v(xdut.fsen)": phi, "i(vrep)": replica,
              "i(vvss)": np.full_like(time, 15e-6), "i(vvs)": 0 * time, "i(vvh)": -0.01e-6 + 0 * time}
-    for name in failsafe_post.STRESS_NODES:
-        key = name if name.startswith("v(") else f"v({name})"
-        waves.setdefault(key, drain * 0.5)
     waves["v(xdut.vcp)"] = drain * 0 + 2.2
     return waves
 
