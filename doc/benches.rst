@@ -46,9 +46,6 @@ said otherwise.
    * - i_vh_ua
      - largest ring-period average of the current into the VH pin, from 2 us after the loss. The average
        shows a DC path into VH and drops switching spikes through the 1 ohm source.
-   * - stress_v
-     - largest voltage between any two of the listed nets at one time. It bounds the voltage across any
-       device on those nets, and can exceed it, since the two nets need not share a device.
 
 Slow supply loss (slow_loss)
 ----------------------------
@@ -89,6 +86,53 @@ with ``.nodeset`` on the standby levels.
 Every whole-circuit bench sets ``rshunt=1e12``, 1 Tohm from every node to ground, which the standby
 operating point needs. That current returns to ground outside the VSS pin that the current
 figures read.
+
+Device terminal voltages
+------------------------
+
+failsafe_low, failsafe_high and switching check the voltages across every MOS device of the circuit.
+For each device we take the largest magnitude over the run of Vgs, Vgd and Vds and of the gate, drain
+and source to the bulk (the n-well of a PMOS), at the simulator's own time points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Limit
+   * - device_hv_v
+     - largest terminal voltage of any hv device (``sg13_hv_nmos``, ``sg13_hv_pmos``)
+     - 3.6 V, the top of the VH and DRAIN range
+   * - device_lv_v
+     - largest terminal voltage of any lv device (``sg13_lv_nmos``, ``sg13_lv_pmos``)
+     - 1.32 V, the top of the VS range
+
+The device list is read from the schematic. ``benches/device_voltage.py`` follows the hierarchy of
+``cells/*.spice`` down from ``towdrive`` and writes two includes. ``benches/device_save.inc`` saves every
+net on a MOS terminal, and ``benches/device_check.inc`` runs in the control block right after ``run``.
+The check measures each pair of nets that some device has across two of its terminals once, so 159
+devices give 273 pairs. Both includes are committed, and a test fails when they no longer match the
+cells, so after any change in ``cells/`` they must be written again::
+
+   build/venv/bin/python3 benches/device_voltage.py
+
+The kit's ``sg13g2_buf_1`` that drives IN and the replica NMOS of the failsafe benches belong to the
+benches, not to the circuit, and are not checked. The extracted ring, pump and regulator keep their
+schematic net names, so the same nets are probed on the schematic and on the extracted layout. A net
+missing from a run leaves its pair unmeasured, and the check then ends ngspice with exit status 1 before
+it prints the figures.
+
+Each run folder also gets ``device_voltage.txt`` with one row per net pair and device kind, worst first.
+A row holds the peak voltage, the last time it is reached, the kind, the two nets, and every device with
+the terminals it has across them. For example, a ``signoff sim`` run of switching at typical with VH = 3.6 V
+starts with::
+
+   5.29726 1.75086E-06 hv vh xdut.xbias.gated xdut.xbias.xm7(gd)
+
+Rows of the supply pairs read up to about 2 mV above the supply, from ringing through the 1 ohm
+source. The check adds 1 to 2% of CPU time to a failsafe_low run and a 28 kB report to its 16 MB run
+folder. Two runs with the check took 318 s and 321 s of user time against 314 s without it, each a
+``signoff sim`` at typical with the extracted core.
 
 Block benches
 -------------

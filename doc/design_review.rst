@@ -60,8 +60,8 @@ bench or run that now covers it. Figures quoted elsewhere name their run.
      - At fast_hot with VH = VBAT = 3.6 V the switch and the blocked devices see up to 3.65 V, above the
        3.3 V rating, which holds only for L of at least 0.6 um (NMOS) and 0.5 um (PMOS).
      - Those lengths on every device whose VGS can pass 3.3 V.
-     - ``stress_v`` in the failsafe and switching benches (a bound over pairs of nets, open at 3.92 V),
-       and the ``gate_peak`` rows, met.
+     - ``device_hv_v`` in the failsafe and switching benches, the largest voltage across the terminals
+       of any hv device, open at 5.30 V at typical and without rows yet, and the ``gate_peak`` rows, met.
    * - R7
      - moderate
      - At slow_cold with IN high before the loss, FSEN released the handover at the bias floor, and a

@@ -102,13 +102,15 @@ The drawn blocks' own rows, each on its extracted layout alone: the ring runs at
 (`ring_frequency_block`, fast_hot), VCP stands at least 0.48 V above GATE (`vcp_headroom_block`,
 fast_hot), and V_REG lies between 1.511 and 1.678 V (`v_reg_block`, fast_hot and slow_cold).
 
-Further figures of the failsafe benches in the same run: the current into the dead VH pin reaches
-0.23 uA (ring-period average, fast_hot) while DRAIN falls, which is displacement current through the
-gates of the start-up PMOS gated by VH, and VCP peaks at 3.60 V (fast_hot, where DRAIN starts at
-3.6 V). The stress bound reads up to 3.93 V (switching at VH = 3.6 V), above the 3.6 V aimed at. That
-bound takes any two nets, not the terminals of one device, and a per-device check is listed as open in
-`signoff/pending`. The runs kept outside CI (start-up without the kick capacitors, a slow VBAT rise, a
-0.4 V VBAT drop, and the crossings of process and temperature) are in `doc/records.rst`.
+Further figures of the failsafe benches in the same run: the current into the dead VH pin reaches 0.23 uA
+(ring-period average, fast_hot) while DRAIN falls, which is displacement current through the gates of the
+start-up PMOS gated by VH, and VCP peaks at 3.60 V (fast_hot, where DRAIN starts at 3.6 V). The check of
+every MOS device's own terminal voltages (`device_hv_v` and `device_lv_v`, see `doc/benches.rst`) came
+after that run and has no rows yet. In single `signoff sim` runs at typical with the extracted core, the
+hv devices reach 5.30 V in switching at VH = 3.6 V and 4.31 V in failsafe_low, against 3.6 V, and the lv
+devices 1.20 V. The devices over the limit are listed in `signoff/pending`. The runs kept outside CI
+(start-up without the kick capacitors, a slow VBAT rise, a 0.4 V VBAT drop, and the crossings of process
+and temperature) are in `doc/records.rst`.
 
 ## Running it
 
