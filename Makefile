@@ -59,9 +59,19 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only SIGNOFF PASS is signed off
+# The drawn blocks' configurations are short, so they run beside the main one and fill its idle cores.
+# Each writes its own log, printed whole once all have ended.
+BLOCK_CONFIGS := $(filter-out signoff/towdrive.toml %.limits.toml,$(CONFIGS))
 signoff: setup
-	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run signoff/towdrive.toml"; signoff run signoff/towdrive.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/signoff_$$(basename $$config .toml).log; \
 	done; exit $$status
 
 test: all pytest signoff

@@ -34,7 +34,7 @@ XMrep replica xdut.nb 0 0 sg13_hv_nmos w=2u l=4u
 .nodeset v(xdut.gate)={gate_standby} v(drain)={drain_standby} v(xdut.vcp)={drain_standby}
 + v(xdut.fsen)=0 v(xdut.nb)=0 v(xdut.xbias.kick)={drain_standby}
 .options method=gear reltol=1e-4 rshunt=1e12
-.tran 2n {tstop} 0 1n
+.tran {2 * step_limit} {tstop} 0 {step_limit}
 .save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(in) v(xdut.vcp) v(xdut.phi) v(xdut.fsen) v(xdut.nb)
 + i(Vrep) i(Vvss) i(Vvs) i(Vvh)
 + v(xdut.xpump.t1) v(xdut.xpump.t2) v(xdut.xpump.d1) v(xdut.xpump.d2) v(xdut.xpump.vhi)

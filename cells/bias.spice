@@ -43,11 +43,14 @@ XS5 DRAIN STX NB VSS sg13_hv_nmos w=0.5u l=2u ; start-up follower into NB
 * the core runs and XM9 parks KICK. XM7 opens the path only once VH has gone,
 * because a normal-mode DRAIN edge also kicks and would lift NB past the hold-off.
 * The kick speeds up a fast loss, and the static start-up covers any slower one.
+* GATED floats while VH is present, and a normal-mode DRAIN fall pulled it to -1.7 V, 5.3 V under the
+* gate of XM7. XM21 holds it at ground until VH has gone.
 XC1 VS KICK cap_cmim w=8u l=8u ; about 0.1 pF
 XC2 VH KICK cap_cmim w=8u l=8u ; about 0.1 pF
 XC3 KICK VSS cap_cmim w=8u l=8u ; KICK lags a rising DRAIN
 XM6 NB KICK GATED DRAIN sg13_hv_pmos w=8u l=1u ; 16 times the keeper, so a small kick starts the core
 XM7 GATED VH DRAIN DRAIN sg13_hv_pmos w=2u l=4u ; series switch, long so VH = 3.0 V under DRAIN = 3.6 V leaks nothing
+XM21 GATED VH VSS VSS sg13_hv_nmos w=0.5u l=4u ; holds GATED at ground while VH is present, long to limit the overlap current with XM7
 XM8 KICK KICK DRAIN DRAIN sg13_hv_pmos w=1u l=2u ; keeper, conducts only below DRAIN - Vt
 XM9 KICK PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; unit, parks KICK at DRAIN once running
 

@@ -70,7 +70,7 @@ def matching_coefficients(pdk_root):
 
 
 def pump_figures(path):
-    table = sim.read_table(path, ["time", "v(phi)", "v(drain)", "i_charge", "i_bias"])
+    table = sim.read_table(path, ["time", "v(phi)", "v(drain)", "i_charge", "i_pump", "i_bias"])
     time = table["time"]
     start = wf.window(time, table["i_charge"], *START_WINDOW)
     held_time = wf.window(time, time, *HELD_WINDOW)
@@ -82,6 +82,7 @@ def pump_figures(path):
     frequency = wf.highest_cycle_frequency(time, table["v(phi)"], 0.5 * table["v(drain)"], start=HELD_WINDOW[0])
     return {"start_current": float(np.mean(start)), "charge_current": mean,
             "ripple_charge": float(packets.max() - packets.min()), "ring_frequency": frequency,
+            "pump_swing": float(np.ptp(wf.window(time, table["i_pump"], *HELD_WINDOW))),
             "bias_current": float(np.mean(wf.window(time, table["i_bias"], *HELD_WINDOW)))}
 
 
@@ -122,7 +123,7 @@ def run_blocks(env, pdk_root):
         switch_drain=switch_drain, switch_gate=switch_gate, switch_current=current,
         regulator_gate=regulator_gate, regulator_drain=regulator_drain, sink_current=sink,
         charge_gate=charge_gate, charge=charge,
-        charge_current=2 * bias_current, start_current=2 * bias_current, ripple_charge=0.0,
+        charge_current=2 * bias_current, start_current=2 * bias_current, ripple_charge=0.0, pump_swing=0.0,
         ring_frequency=1.0, bias_current=bias_current, bias_start=bias_start(folder / "bias.txt"),
         unit_gm_n=gm_over_i(folder / "unit_nmos.txt", bias_current),
         unit_gm_p=gm_over_i(folder / "unit_pmos.txt", bias_current),
@@ -144,7 +145,7 @@ def run_blocks(env, pdk_root):
 def run_failsafe(env):
     folder = Path(env["SIGNOFF_DIR"])
     text = sim.deck_text("failsafe", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                         {"in_before": 0, "step_on": 0, "step_size": 0.1, "tstop": FAILSAFE_STOP}, top_level=True)
+                         {"in_before": 0, "step_on": 0, "step_size": 0.1, "tstop": FAILSAFE_STOP, "step_limit": "1n"}, top_level=True)
     text = text.replace(".include benches/failsafe.inc", f".include {sim.ROOT / 'benches' / 'failsafe.inc'}")
     sim.run_deck("failsafe", folder, text)
     waves = wf.read_wrdata(folder / "failsafe.txt")

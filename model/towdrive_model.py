@@ -35,6 +35,7 @@ class Blocks:
     charge_current: float        # I_CH into the regulation point, A
     start_current: float         # I_CH while the gate charges, DRAIN at VBAT, A
     ripple_charge: float         # peak-to-peak charge of I_CH about its mean, C
+    pump_swing: float            # peak-to-peak current that the ring and pump draw from DRAIN, A
     ring_frequency: float        # Hz
     bias_current: float          # I_B, A
     bias_start: float            # VS falling through 50% to I_B above 100 nA, s
@@ -181,8 +182,12 @@ def operating_point(blocks, vbat=None, load=90.0):
     # unity-gain frequency of g_reg x gain / (2 pi C_G)
     ugf = g_reg * gain / (2 * math.pi * c_gate)
 
-    # I_CH's charge packets on C_G, times the switch's gain
-    ripple = gain * blocks.ripple_charge / c_gate
+    # I_CH's charge packets on C_G times the switch's gain, and the pump's own current pulses on the
+    # drain node (the load against the switch's output conductance). The two are not in phase, so we
+    # add them as a root sum of squares.
+    step = 5e-3
+    conductance = (switch_current(blocks, gate, drain + step) - switch_current(blocks, gate, drain - step)) / (2 * step)
+    ripple = math.hypot(gain * blocks.ripple_charge / c_gate, blocks.pump_swing / (1 / load + conductance))
     return Operating(drain, gate, g_reg, gain, c_gate, ugf, ugf / blocks.ring_frequency, ripple,
                      turn_on_time(blocks, vbat, load))
 

@@ -30,7 +30,7 @@ def square_law_blocks(charge_current=1e-6, vbat=3.3):
         corner="case", vbat=vbat, switch_drain=drain, switch_gate=gate, switch_current=current,
         regulator_gate=regulator_gate, regulator_drain=regulator_drain, sink_current=sink,
         charge_gate=charge_gate, charge=10e-12 * charge_gate, charge_current=charge_current,
-        start_current=2e-6, ripple_charge=50e-15, ring_frequency=2e6, bias_current=0.5e-6,
+        start_current=2e-6, ripple_charge=50e-15, pump_swing=100e-6, ring_frequency=2e6, bias_current=0.5e-6,
         bias_start=1e-6, unit_gm_n=20.0, unit_gm_p=20.0, reference_drop=0.1,
         mismatch={"nmos_vt": 0.007, "pmos_vt": 0.0045, "nmos_beta": 0.005, "pmos_beta": 0.004})
 
@@ -54,7 +54,8 @@ def test_loop_figures():
     assert point.c_gate == pytest.approx(10e-12, rel=0.01)
     assert point.ugf == pytest.approx(5e-6 * 3.778 / (2 * math.pi * 10e-12), rel=0.02)
     assert point.ugf_ratio == pytest.approx(point.ugf / 2e6)
-    assert point.ripple == pytest.approx(3.778 * 5e-3, rel=0.02)
+    # gate packets times the gain, with 100 uA of pump pulses on 90 ohm as a root sum of squares
+    assert point.ripple == pytest.approx(math.hypot(3.778 * 5e-3, 9e-3), rel=0.02)
 
 
 def test_turn_on_time():
@@ -108,13 +109,15 @@ def test_pump_figures_known_answer(tmp_path):
     phase = np.where((time * 2e6) % 1 < 0.5, 1.6, 0.0)
     charge = 1e-6 + np.where((time * 2e6) % 1 < 0.5, 0.2e-6, -0.2e-6)
     charge[time < 4e-6] = 2e-6
-    write_table(tmp_path / "pump.txt", ["time", "v(phi)", "v(drain)", "i_charge", "i_bias"],
-                [time, phase, np.full_like(time, 1.6), charge, np.full_like(time, 0.5e-6)])
+    pump = 5e-6 + np.where((time * 2e6) % 1 < 0.1, 30e-6, 0.0)
+    write_table(tmp_path / "pump.txt", ["time", "v(phi)", "v(drain)", "i_charge", "i_pump", "i_bias"],
+                [time, phase, np.full_like(time, 1.6), charge, pump, np.full_like(time, 0.5e-6)])
     figures = bench.pump_figures(tmp_path / "pump.txt")
     assert figures["charge_current"] == pytest.approx(1e-6, rel=0.01)
     assert figures["start_current"] == pytest.approx(2e-6, rel=0.01)
     assert figures["ring_frequency"] == pytest.approx(2e6, rel=0.01)
     assert figures["ripple_charge"] == pytest.approx(50e-15, rel=0.05)
+    assert figures["pump_swing"] == pytest.approx(30e-6, rel=0.01)
 
 
 def test_gm_over_i_known_answer(tmp_path):

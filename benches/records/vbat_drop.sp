@@ -8,6 +8,6 @@
 .include cells/regulator.spice
 .include cells/switch.spice
 * run at fast_hot, where VBAT = 3.6 V and the step is downward
-.param in_before=0 step_on=1 step_size=0.4 tstop=75u
+.param in_before=0 step_on=1 step_size=0.4 tstop=75u step_limit=1n
 .include benches/failsafe.inc
 .end
