@@ -18,9 +18,9 @@ import towdrive_model as model  # noqa: E402
 import waveforms as wf  # noqa: E402
 
 BIAS_STARTED = 100e-9
-START_WINDOW = (2.5e-6, 4e-6)
-HELD_WINDOW = (8e-6, 16e-6)
-PUMP_STOP = "16u"
+START_WINDOW = (3.5e-6, 5e-6)
+HELD_WINDOW = (9e-6, 17e-6)
+PUMP_STOP = "17u"
 FAILSAFE_STOP = "50u"
 FAILSAFE_WINDOW = (40e-6, 50e-6)
 MISMATCH_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
@@ -114,7 +114,7 @@ def run_blocks(env, pdk_root):
     bias_current = float(np.median(sim.read_table(folder / "regulator_0", ["i_bias"])["i_bias"]))
     if bias_current < BIAS_STARTED:
         raise sim.SimulationError(f"bias did not start in the regulator deck ({bias_current:.3g} A)")
-    for key in ("reference_v", "reference_diode_v"):
+    for key in ("reference_v", "reference_diode_v", "bias_resistor_v"):
         if key not in results["regulator"]:
             raise sim.SimulationError(f"regulator deck printed no {key}")
 
@@ -127,7 +127,9 @@ def run_blocks(env, pdk_root):
         ring_frequency=1.0, bias_current=bias_current, bias_start=bias_start(folder / "bias.txt"),
         unit_gm_n=gm_over_i(folder / "unit_nmos.txt", bias_current),
         unit_gm_p=gm_over_i(folder / "unit_pmos.txt", bias_current),
+        unit_gm_n_core=gm_over_i(folder / "unit_nmos.txt", bias_current / model.CORE_RATIO),
         reference_drop=results["regulator"]["reference_v"] - results["regulator"]["reference_diode_v"],
+        bias_resistor_drop=results["regulator"]["bias_resistor_v"],
         mismatch=matching_coefficients(pdk_root))
 
     # the pump is held at the point that a nominal I_CH of two units gives
@@ -182,6 +184,7 @@ def report(blocks, point, budget, transistor):
         "i_ch_model_ua": blocks.charge_current * 1e6,
         "bias_model_na": blocks.bias_current * 1e9,
         "mismatch_sigma_mv": budget["mismatch_sigma"] * 1e3,
+        "mismatch_bias_mv": budget["mismatch_bias"] * 1e3,
         "bias_spread_mv_per_10pct": budget["bias_per_unit"] * 0.1 * 1e3,
     }
     for name, value in lines.items():

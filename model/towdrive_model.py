@@ -11,6 +11,7 @@ UNIT_PMOS_AREA_UM2 = 4.0 * 4.0
 PAIR_UNIT_AREA_UM2 = 10.0 * 1.0
 PAIR_UNITS = 4
 TAIL_UNITS = 4
+CORE_RATIO = 8
 DIVIDER_GAIN = 2.0
 
 
@@ -41,7 +42,9 @@ class Blocks:
     bias_start: float            # VS falling through 50% to I_B above 100 nA, s
     unit_gm_n: float             # gm/I of the NB unit at I_B, 1/V
     unit_gm_p: float             # gm/I of the PB unit at I_B, 1/V
+    unit_gm_n_core: float        # gm/I of an NB unit at I_B / K, as in the core's K-unit device, 1/V
     reference_drop: float        # PTAT drop of the reference, I_B x R, V
+    bias_resistor_drop: float    # drop on the bias core's resistor, V
     mismatch: dict = field(default_factory=dict)  # the kit's matching coefficients
 
     def check(self):
@@ -50,7 +53,7 @@ class Blocks:
         if self.sink_current.shape != (self.regulator_gate.size, self.regulator_drain.size):
             raise ModelError("sink table does not match its axes")
         for name in ("charge_current", "start_current", "ring_frequency", "bias_current", "bias_start",
-                     "unit_gm_n", "unit_gm_p"):
+                     "unit_gm_n", "unit_gm_p", "unit_gm_n_core", "bias_resistor_drop"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ModelError(f"{name} is {value}, not a positive figure")
@@ -234,10 +237,21 @@ def error_budget(blocks, point):
     # the bias current moves the reference by I_B x R and the diode; the ratio does not move
     bias_term = DIVIDER_GAIN * (blocks.reference_drop + 1 / blocks.unit_gm_n)
 
+    # I_B of the core: I_B R = V_GS1 - V_GS2, so a threshold offset moves I_B through R less the
+    # difference of the two devices' 1/gm. The PB mirror's ratio error acts through ln K.
+    core_vt = math.hypot(kit["nmos_vt"] / math.sqrt(UNIT_NMOS_AREA_UM2),
+                         kit["nmos_vt"] / math.sqrt(CORE_RATIO * UNIT_NMOS_AREA_UM2))
+    core_drop = blocks.bias_resistor_drop - 1 / blocks.unit_gm_n + 1 / blocks.unit_gm_n_core
+    if core_drop <= 0:
+        raise ModelError(f"bias core loop gain not positive ({core_drop:.3g} V)")
+    core = math.hypot(core_vt / core_drop, sigma_p / math.log(CORE_RATIO))
+    core_term = bias_term * core
+
     return {
-        "mismatch_sigma": math.sqrt(ratio_term**2 + pair_term**2 + reference_term**2),
+        "mismatch_sigma": math.sqrt(ratio_term**2 + pair_term**2 + reference_term**2 + core_term**2),
         "mismatch_ratio": ratio_term,
         "mismatch_pair": pair_term,
         "mismatch_reference": reference_term,
+        "mismatch_bias": core_term,
         "bias_per_unit": bias_term,
     }

@@ -31,7 +31,7 @@ def square_law_blocks(charge_current=1e-6, vbat=3.3):
         regulator_gate=regulator_gate, regulator_drain=regulator_drain, sink_current=sink,
         charge_gate=charge_gate, charge=10e-12 * charge_gate, charge_current=charge_current,
         start_current=2e-6, ripple_charge=50e-15, pump_swing=100e-6, ring_frequency=2e6, bias_current=0.5e-6,
-        bias_start=1e-6, unit_gm_n=20.0, unit_gm_p=20.0, reference_drop=0.1,
+        bias_start=1e-6, unit_gm_n=20.0, unit_gm_p=20.0, unit_gm_n_core=25.0, reference_drop=0.1, bias_resistor_drop=0.1,
         mismatch={"nmos_vt": 0.007, "pmos_vt": 0.0045, "nmos_beta": 0.005, "pmos_beta": 0.004})
 
 
@@ -68,7 +68,12 @@ def test_error_budget_terms():
     budget = model.error_budget(blocks, model.operating_point(blocks))
     assert budget["mismatch_pair"] == pytest.approx(2 * 0.007 * math.sqrt(2 / 40), rel=1e-6)
     assert budget["bias_per_unit"] == pytest.approx(2 * (0.1 + 1 / 20), rel=1e-6)
-    parts = [budget[key] for key in ("mismatch_ratio", "mismatch_pair", "mismatch_reference")]
+    # bias core: 2.47 mV and 0.875 mV of threshold spread on the resistor's 0.1 V less 1/20 plus
+    # 1/25, and the PMOS mirror's 1.1% over ln 8
+    core = math.hypot(math.hypot(0.007 / math.sqrt(8), 0.007 / 8) / (0.1 - 1 / 20 + 1 / 25),
+                      math.hypot(20 * 0.0045, 0.004) / 4 / math.log(8))
+    assert budget["mismatch_bias"] == pytest.approx(2 * (0.1 + 1 / 20) * core, rel=1e-6)
+    parts = [budget[key] for key in ("mismatch_ratio", "mismatch_pair", "mismatch_reference", "mismatch_bias")]
     assert budget["mismatch_sigma"] == pytest.approx(math.sqrt(sum(p * p for p in parts)))
 
 
@@ -105,10 +110,10 @@ def write_table(path, names, columns):
 
 def test_pump_figures_known_answer(tmp_path):
     # I_CH of 1 uA with a 0.2 uA square wave at 2 MHz: 50 fC peak to peak
-    time = np.arange(0, 16e-6, 1e-9)
+    time = np.arange(0, 17e-6, 1e-9)
     phase = np.where((time * 2e6) % 1 < 0.5, 1.6, 0.0)
     charge = 1e-6 + np.where((time * 2e6) % 1 < 0.5, 0.2e-6, -0.2e-6)
-    charge[time < 4e-6] = 2e-6
+    charge[time < 5e-6] = 2e-6
     pump = 5e-6 + np.where((time * 2e6) % 1 < 0.1, 30e-6, 0.0)
     write_table(tmp_path / "pump.txt", ["time", "v(phi)", "v(drain)", "i_charge", "i_pump", "i_bias"],
                 [time, phase, np.full_like(time, 1.6), charge, pump, np.full_like(time, 0.5e-6)])

@@ -1,10 +1,11 @@
 * model: I_CH, its ripple and the ring, with DRAIN and GATE held
-* Up to 4 us DRAIN sits at VBAT and GATE at 1.0 V, as while the gate charges, then both move to the
-* regulation point vd and vg that the model gives, and the run lasts tstop.
+* DRAIN rises to VBAT in 1 us and stays there to 5 us with GATE at 1.0 V, as while the gate charges.
+* Then both move to the regulation point vd and vg that the model gives, and the run lasts tstop.
 
 * bias, supplies lost
-* DRAIN starts at VBAT, as in a supply loss, so the drain detector raises FSEN before DRAIN falls to vd.
-Vdrain drain 0 pwl(0 {vbat} 4u {vbat} 5u {vd})
+* DRAIN rises from 0 V, so the operating point is trivial (from VBAT it failed at fast_hot and 27 C),
+* and the drain detector raises FSEN before DRAIN falls to vd.
+Vdrain drain 0 pwl(0 0 1u {vbat} 5u {vbat} 6u {vd})
 Xbias drain 0 0 fsen nb pb 0 bias
 Vrep replica 0 1.0
 XMrep replica nb 0 0 sg13_hv_nmos w=2u l=4u
@@ -13,14 +14,12 @@ XMrep replica nb 0 0 sg13_hv_nmos w=2u l=4u
 Xring drain nb pb fsen phi phib 0 ring
 Xpump drain phi phib nb pb fsen vcp gate 0 pump
 
-* GATE held through 1 kohm, with the gate's own capacitance. It starts at 1.8 V, because the
-* operating point does not converge with GATE at 1.0 V.
-Vgate gate_source 0 pwl(0 1.8 0.2u 1.8 0.5u 1.0 4u 1.0 5u {vg})
+* GATE held through 1 kohm, with the gate's own capacitance
+Vgate gate_source 0 pwl(0 0 1u 1.0 5u 1.0 6u {vg})
 Rgate gate gate_source 1k
 Cgate gate 0 10p
 
 .options method=gear reltol=1e-4 rshunt=1e12
-.nodeset v(nb)=0 v(fsen)=0 v(vcp)={vbat} v(xbias.kick)={vbat} v(xbias.hold)=0
 .tran 1n {tstop} 0 1n
 .save v(phi) v(drain) v(vcp) i(Vgate) i(Vdrain) i(Vrep)
 

@@ -25,6 +25,7 @@ XMunit_p 0 unit_p_gate unit_p_source unit_p_source sg13_hv_pmos w=4u l=4u
 .options method=gear reltol=1e-4 rshunt=1e12
 .nodeset v(nb)=0.7 v(xbias.hold)=0 v(xbias.kick)=1.6
 .save i(Vgate) i(Vdrain) i(Vrep) i(Vunit_n_drain) i(Vunit_p_source) v(xreg.vref) v(xreg.vref_diode)
++ v(xbias.rs)
 
 .control
 set wr_singlescale
@@ -46,8 +47,10 @@ end
 op
 let reference = v(xreg.vref)
 let diode = v(xreg.vref_diode)
+let resistor = v(xbias.rs)
 echo "reference_v = $&reference"
 echo "reference_diode_v = $&diode"
+echo "bias_resistor_v = $&resistor"
 
 dc Vunit_n 0.3 1.2 0.001
 let i_unit = -i(Vunit_n_drain)
