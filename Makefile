@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables layout picture blocks records crossings failsafe test pytest signoff clean
+.PHONY: all setup tables layout picture blocks records crossings failsafe mismatch curves test pytest signoff clean
 
 all: tables layout
 
@@ -47,6 +47,21 @@ crossings: layout
 # main job: supply loss with IN low, typical corner
 failsafe: layout
 	signoff sim signoff/towdrive.toml failsafe_low --corner typical --samples 0
+
+# 30 fixed-seed mismatch samples of failsafe_low at typical, outside CI (about an hour at -j 3)
+mismatch: layout
+	signoff sim signoff/towdrive.toml failsafe_low --corner typical --samples 30 --out build/mismatch -j 3
+	$(PYTHON) benches/mismatch.py build/mismatch
+
+# datasheet curves into doc/plots: supply loss from a typical failsafe_low run, the rest from the
+# model's sweep in build/model/sweep.csv
+CURVES_RUN := build/curves_failsafe
+$(CURVES_RUN)/spec/failsafe_low/typical/failsafe.txt: | layout
+	signoff sim signoff/towdrive.toml failsafe_low --corner typical --samples 0 --out $(CURVES_RUN)
+
+curves: setup $(CURVES_RUN)/spec/failsafe_low/typical/failsafe.txt
+	$(PYTHON) doc/curves.py --waves $(CURVES_RUN)/spec/failsafe_low/typical/failsafe.txt \
+	  --sweep build/model/sweep.csv --out doc/plots
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
