@@ -159,3 +159,44 @@ extracted (the clean-clone CI run) and once all schematic (``signoff sim ... --s
 
 The drawn ring's wiring slows it by about 10%, and the loop rings a little more after the VBAT step,
 still far inside the 0.3 limit. The regulated drain moves by at most 4 mV.
+
+Mismatch at typical, 30 samples
+-------------------------------
+
+``make mismatch`` runs ``signoff sim signoff/towdrive.toml failsafe_low --corner typical --samples 30
+--out build/mismatch -j 3`` and then ``benches/mismatch.py build/mismatch``, which reads each sample's
+figures from its ``post.log``. This is the schematic-level whole circuit with the drawn ring, pump and
+regulator extracted, run once on 2026-12-22 on the commit after the clean-clone CI run (the circuit
+is unchanged since). Its nominal run gave the same typical figures as CI. The samples are signoff's
+fixed seeds 1 to 30. Every one of the 30 samples ran to the end and gave its figures, and the run
+took 57 minutes of wall time at three simulations at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean (V)
+     - Sigma (mV)
+     - Lowest sample (V)
+     - Highest sample (V)
+   * - vd_min_v
+     - 1.5596
+     - 32.1
+     - 1.5092
+     - 1.6231
+   * - vd_max_v
+     - 1.5802
+     - 34.2
+     - 1.5251
+     - 1.6473
+   * - mid-window drain, (vd_min_v + vd_max_v) / 2
+     - 1.5699
+     - 33.1
+     - 1.5171
+     - 1.6352
+
+Sigma is the sample standard deviation (n - 1). The mid-window drain at 3 sigma spans 1.471 to
+1.669 V, inside the 1.3 to 1.9 V window by at least 170 mV. Its 3 sigma of 99 mV is above the 60 mV
+that the design review's R5 sized the regulator for. Over the same samples t_on_us ran from 9.38 to
+12.69 us, ripple_mv from 15.9 to 27.1 mV and ring_mhz from 1.70 to 2.20 MHz, and every locked row that
+the run judged was met.
