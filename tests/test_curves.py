@@ -103,3 +103,22 @@ def test_supply_loss_from_garbled_waves_fails(tmp_path, capsys):
                         "--out", str(tmp_path)]) == 1
     assert "curves" in capsys.readouterr().err
     assert not (tmp_path / "supply_loss.png").exists()
+
+
+def small_waves(tmp_path, names=("v(vs)", "v(vh)", "v(drain)", "v(xdut.gate)")):
+    path = tmp_path / "failsafe.txt"
+    lines = [" ".join(("time",) + names)]
+    lines += [" ".join([f"{step * 1e-6:g}"] + ["1.0"] * len(names)) for step in range(20)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_supply_loss_drawn(tmp_path):
+    assert curves.main(["--only", "supply_loss", "--waves", str(small_waves(tmp_path)), "--out", str(tmp_path)]) == 0
+    assert png_size(tmp_path / "supply_loss.png") == (600, 400)
+
+
+def test_supply_loss_missing_vector_fails(tmp_path):
+    path = small_waves(tmp_path, names=("v(vs)", "v(vh)", "v(drain)"))
+    assert curves.main(["--only", "supply_loss", "--waves", str(path), "--out", str(tmp_path)]) == 1
+    assert not (tmp_path / "supply_loss.png").exists()
