@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables layout picture blocks records crossings failsafe sweeps test pytest signoff clean
+.PHONY: all setup tables layout picture blocks records crossings failsafe sweeps mismatch curves test pytest signoff clean
 
 all: tables layout
 
@@ -54,6 +54,21 @@ sweeps: layout
 	  --at temp=-40,0,27,85 --samples 0 --out build/model/blocks -j 4
 	@status=0; $(PYTHON) model/sweep.py build/model/blocks/spec/model_blocks/*/blocks.json \
 	  --out build/model/sweep.csv > build/model/sweep.log || status=$$?; cat build/model/sweep.log; exit $$status
+
+# 30 fixed-seed mismatch samples of failsafe_low at typical, outside CI (about an hour at -j 3)
+mismatch: layout
+	signoff sim signoff/towdrive.toml failsafe_low --corner typical --samples 30 --out build/mismatch -j 3
+	$(PYTHON) benches/mismatch.py build/mismatch
+
+# datasheet curves into doc/plots: supply loss from a typical failsafe_low run, the rest from the
+# model's sweep in build/model/sweep.csv
+CURVES_RUN := build/curves_failsafe
+$(CURVES_RUN)/spec/failsafe_low/typical/failsafe.txt: | layout
+	signoff sim signoff/towdrive.toml failsafe_low --corner typical --samples 0 --out $(CURVES_RUN)
+
+curves: setup $(CURVES_RUN)/spec/failsafe_low/typical/failsafe.txt
+	$(PYTHON) doc/curves.py --waves $(CURVES_RUN)/spec/failsafe_low/typical/failsafe.txt \
+	  --sweep build/model/sweep.csv --out doc/plots
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
