@@ -49,7 +49,7 @@ XC1 VS KICK cap_cmim w=8u l=8u ; about 0.1 pF
 XC2 VH KICK cap_cmim w=8u l=8u ; about 0.1 pF
 XC3 KICK VSS cap_cmim w=8u l=8u ; KICK lags a rising DRAIN
 XM6 NB KICK GATED DRAIN sg13_hv_pmos w=8u l=1u ; 16 times the keeper, so a small kick starts the core
-XM7 GATED VH DRAIN DRAIN sg13_hv_pmos w=2u l=4u ; series switch, long so VH = 3.0 V under DRAIN = 3.6 V leaks nothing
+XM7 GATED VH DRAIN DRAIN sg13_hv_pmos w=2u l=12u ; series switch, long so that with VH = 3.0 V under DRAIN = 3.6 V it leaks a few nA into XM21
 XM21 GATED VH VSS VSS sg13_hv_nmos w=0.5u l=4u ; holds GATED at ground while VH is present, long to limit the overlap current with XM7
 XM8 KICK KICK DRAIN DRAIN sg13_hv_pmos w=1u l=2u ; keeper, conducts only below DRAIN - Vt
 XM9 KICK PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; unit, parks KICK at DRAIN once running

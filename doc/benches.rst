@@ -110,8 +110,8 @@ and source to the bulk (the n-well of a PMOS), at the simulator's own time point
 The device list is read from the schematic. ``benches/device_voltage.py`` follows the hierarchy of
 ``cells/*.spice`` down from ``towdrive`` and writes two includes. ``benches/device_save.inc`` saves every
 net on a MOS terminal, and ``benches/device_check.inc`` runs in the control block right after ``run``.
-The check measures each pair of nets that some device has across two of its terminals once, so 159
-devices give 273 pairs. Both includes are committed, and a test fails when they no longer match the
+The check measures each pair of nets that some device has across two of its terminals once, so 160
+devices give 274 pairs. Both includes are committed, and a test fails when they no longer match the
 cells, so after any change in ``cells/`` they must be written again::
 
    build/venv/bin/python3 benches/device_voltage.py
@@ -166,3 +166,14 @@ Runs outside CI
 
 ``make records`` and ``make crossings`` run the benches that are too long for CI or that are run once,
 each in its own copy of the tree under ``build/records``. Their results are kept in doc/records.rst.
+
+Model (model)
+-------------
+
+``model`` is a command bench, ``python3 model/bench.py``. It simulates the blocks behind the
+behavioural model at the corner (switch, regulator with a real bias, bias start, and bias with ring
+and pump held at the regulation point), solves the model, and then runs one supply loss of the whole
+circuit with IN low and no VBAT step for 50 us. vd_transistor_v is the mean drain from 40 us to 50 us
+and vd_model_v the model's regulated drain, and vd_error_mv is their difference. ``doc/model.rst``
+gives the equations and the other figures. The bench exits non-zero when any of its simulations fails
+or leaves a table that cannot be read.

@@ -52,15 +52,16 @@ IN low).
 
 The regulator steers four NB units between two 40 um by 1 um hv NMOS with about 10 kohm of degeneration.
 One side compares half of DRAIN, from an rppd divider with a bypass, with a reference made of a diode
-NMOS under I_B times an rppd. The other side sinks I_DIS from GATE. C_COMP is 8 pF of cap_cmim from GATE
-to PGND. The loop crosses over near 0.28 MHz with about 88 degrees of phase margin at typical, in a loop-gain
-run of the regulator alone (schematic) made while designing. That run's deck is not in the
-repository, and the model bench's ugf_ratio is meant to replace it.
+NMOS under I_B times an rppd. The other side sinks I_DIS from GATE. C_COMP is 10.8 pF of cap_cmim from
+GATE to PGND, drawn as two 60 um halves because one MIM device may not exceed 5625 um2. The model bench
+(``doc/model.rst``) puts the loop's unity-gain frequency at 0.18 of the ring frequency at slow_cold, where
+the ring is slowest, and C_COMP was raised from 8 pF to get it below the plan's fifth.
 
-The whole circuit holds 158 MOS devices of its own (two of them shorted dummies beside the regulator's
+The whole circuit holds 160 MOS devices of its own (two of them shorted dummies beside the regulator's
 pair), and the failsafe benches add four in the kit's input buffer. That is above the 150 that the plan
-set to keep a 75 us run near three CPU minutes. The static start-up and the VS detector added twelve, and
-splitting the regulator's pair into units for matching added eight. The README gives the CPU time that
+set to keep a 75 us run near three CPU minutes. The static start-up and the VS detector added twelve,
+splitting the regulator's pair into units for matching added eight, and XM21, which holds the kick
+path's middle node while VH is present, added one. The README gives the CPU time that
 one run now takes.
 
 Drawn core

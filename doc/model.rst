@@ -18,10 +18,10 @@ where the two are equal, and the switch sets the drain through its load line:
    I_D(V_G, V_D) = (V_BAT - V_D) / R_L          switch on its load, gives V_G(V_D)
    I_DIS(V_D, V_G(V_D)) = I_CH                  regulation point, solved for V_D
 
-I_D comes from a DC table of the switch over gate and drain, I_DIS from a DC table of the regulator
-over DRAIN at seven GATE levels, and I_CH from a transient of the bias, ring and pump with DRAIN and
-GATE held at the point that a nominal I_CH of two bias units gives. The regulator and the pump both
-take NB from a real bias block, so the ratio of I_DIS to I_CH is that of the circuit.
+I_D comes from a DC table of the switch over gate and drain, I_DIS from a DC table of the regulator over
+DRAIN at nine GATE levels from 1.0 V to 2.6 V, and I_CH from a transient of the bias, ring and pump with
+DRAIN and GATE held at the point that a nominal I_CH of two bias units gives. The regulator and the pump
+both take NB from a real bias block, so the ratio of I_DIS to I_CH is that of the circuit.
 
 Loop, ripple and turn-on
 ------------------------

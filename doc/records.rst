@@ -166,8 +166,11 @@ Mismatch at typical, 30 samples
 ``make mismatch`` runs ``signoff sim signoff/towdrive.toml failsafe_low --corner typical --samples 30
 --out build/mismatch -j 3`` and then ``benches/mismatch.py build/mismatch``, which reads each sample's
 figures from its ``post.log``. This is the schematic-level whole circuit with the drawn ring, pump and
-regulator extracted, run once on 2026-12-22 on the commit after the clean-clone CI run (the circuit
-is unchanged since). Its nominal run gave the same typical figures as CI. The samples are signoff's
+regulator extracted, run once on 2026-12-22 on the commit after the clean-clone CI run of that day's
+first change. Its nominal run gave the same typical figures as that CI run. The circuit changed after
+it: C_COMP grew from 8 to 10.8 pF, A and AB of the level shifter got 0.15 pF each, and XM21 holds the
+kick path's middle node while VH is present. None of these acts on the settled drain's DC level, so
+the spread below stands for the present circuit, but the run was not repeated on it. The samples are signoff's
 fixed seeds 1 to 30. Every one of the 30 samples ran to the end and gave its figures, and the run
 took 57 minutes of wall time at three simulations at once.
 
@@ -200,3 +203,64 @@ Sigma is the sample standard deviation (n - 1). The mid-window drain at 3 sigma 
 that the design review's R5 sized the regulator for. Over the same samples t_on_us ran from 9.38 to
 12.69 us, ripple_mv from 15.9 to 27.1 mV and ring_mhz from 1.70 to 2.20 MHz, and every locked row that
 the run judged was met.
+
+The model's mismatch budget (``doc/model.rst``), from the kit's matching coefficients and the gm/I of
+the units at I_B, is 22.3 mV one sigma at typical: 17.1 mV from the bias core's I_B, 12.4 mV from the
+reference current, 6.6 mV from the ratio of I_CH to I_DIS and 3.1 mV from the pair (``make sweeps``,
+block runs at typical and 27 C). That is two thirds of the 33.1 mV that the samples show, so the model
+misses part of the spread. We have not found which part.
+
+Model sweeps
+------------
+
+``make sweeps`` runs the model's block simulations (``model_blocks`` in
+``benches/records/records.toml``) at each corner and at -40, 0, 27 and 85 C, twelve runs, and then
+``model/sweep.py`` solves the model over VBAT 3.0 to 3.6 V and loads of 60 to 150 ohm into
+``build/model/sweep.csv``. All figures here come from the model, with the drawn blocks extracted in
+its block runs. It ran once on 2026-12-22 on the final circuit of this change. The first attempt
+failed at fast_hot at 0 C and 27 C, where the pump deck found no operating point with DRAIN starting
+at VBAT. The deck now lets DRAIN rise from 0 V, and the second attempt ran at every point. It showed
+the regulated drain flat against VBAT from 3.0 to 3.2 V, because the gate then sat below the lowest
+GATE level of the regulator's table and the table was held at its edge. The table now starts at
+1.0 V, and the figures below are from the third run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Regulated drain
+     - Ripple, highest
+     - Turn-on, longest
+   * - typical
+     - 1.543 to 1.610 V
+     - 42.5 mV
+     - 18.8 us
+   * - slow_cold (ss, wcs)
+     - 1.604 to 1.680 V
+     - 40.6 mV
+     - 28.6 us
+   * - fast_hot (ff, bcs)
+     - 1.481 to 1.540 V
+     - 41.2 mV
+     - 12.9 us
+
+Each process row covers every temperature, VBAT and load of the sweep. The highest ripple comes at
+150 ohm, where the pump's current pulses on the drain weigh most. The longest turn-on comes at 60 ohm and
+VBAT = 3.6 V, where the switch must carry the most current before the drain falls halfway to 1.9 V. In
+these sweeps VBAT acts through the switch's load line only, because the gate charge and the start
+current are taken at each corner's own VBAT. The regulated drain stays inside 1.3 to 1.9 V at every
+point. From -40 C to 85 C at VBAT = 3.3 V and 90 ohm the drain falls by 61 mV at typical, 69 mV at
+slow_cold and 52 mV at fast_hot, above the plan's 50 mV for temperature. Over VBAT from 3.0 to 3.6 V it
+moves by 2 mV at typical, and over the loads by 3 mV.
+
+Ripple with a 0.2 ns step limit
+-------------------------------
+
+``benches/records/ripple_fine.sp`` is failsafe_low at typical with a 0.2 ns step limit and the
+waveforms written on a 0.4 ns grid, up to 60 us and without the VBAT step (``signoff sim
+benches/records/records.toml ripple_fine --corner typical --samples 0``, extracted core, run once on
+2026-12-22 on the final circuit of this change). It read a ripple of 17.8 mV peak to peak from 45 us to
+60 us, against 16.4 mV from the same circuit with the benches' 1 ns step limit (``signoff sim
+signoff/towdrive.toml failsafe_low --corner typical --samples 0``). The finer step adds about 1.4 mV,
+well inside the 150 mV limit, so the CI benches keep the 1 ns step. The settled drain, turn-on time and
+ring frequency agree with the 1 ns run within 2 mV, 0.01 us and 0.001 MHz.

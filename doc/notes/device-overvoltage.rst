@@ -7,7 +7,10 @@ The first run of the per-device voltage check (typical, extracted core) found hv
 * **GATED, 5.30 V.** In switching at VH = 3.6 V, the node between the kick switch XM6 and its
   VH-gated series switch XM7 floats while VH is present. A normal-mode DRAIN fall coupled it to
   -1.7 V, 5.3 V under the gate of XM7. Fix: XM21, a long hv NMOS gated by VH, holds GATED at ground
-  until VH has gone. Switching then read 3.65 V at worst.
+  until VH has gone. Switching then read 3.65 V at worst. XM21 also gave XM7 a path to ground, and
+  with VBAT at 3.6 V over VH at 3.0 V XM7 sees 0.6 V of drive, so the standby current of that row rose
+  from 2.6 nA to 26 nA at fast_hot (50 nA allowed). XM7 is now 12 um long instead of 4 um, which
+  brought it back to 9.9 nA at the cost of a weaker kick.
 * **A and AB, 3.93 V.** The IN edges coupled through the overlap of the level shifter's input
   devices and pulled A and AB 0.3 V below ground. Fix: 0.15 pF MIM capacitors on A and AB. The
   undershoot fell to about 40 mV, and the on delay rose from about 6 ns to 13 ns (typical, 300 ns

@@ -31,7 +31,7 @@ XMunit_p 0 unit_p_gate unit_p_source unit_p_source sg13_hv_pmos w=4u l=4u
 set wr_singlescale
 set wr_vecnames
 let index = 0
-foreach level 1.4 1.6 1.8 2.0 2.2 2.4 2.6
+foreach level 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.6
   alter Vgate dc = $level
   dc Vdrain 1.0 2.4 0.002
   let i_dis = -i(Vgate)

@@ -1,0 +1,51 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+import spec_table  # noqa: E402
+
+MAX_ROW = {"name": "ripple_low", "figure": "failsafe_low.ripple_mv", "max": 150, "unit": "mV"}
+WINDOW_ROW = {"name": "v_reg", "figure": "regulator.v_reg_v", "min": 1.47, "max": 1.73, "unit": "V"}
+
+
+def write_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_the_least_margin_in_either_order(order):
+    entries = [("typical", 20.0, "mV", "schematic"), ("fast_hot", 30.0, "mV", "schematic")][::order]
+    assert spec_table.worst(MAX_ROW, entries)[0] == "fast_hot"
+    window = [("slow_cold", 1.72, "V", "layout"), ("fast_hot", 1.49, "V", "layout")][::order]
+    assert spec_table.worst(WINDOW_ROW, window)[0] == "slow_cold"
+
+
+def test_table_known_answer(tmp_path):
+    path = write_values(tmp_path / "values.csv", ["ripple_low,typical,17.7,mV,schematic",
+                                                  "ripple_low,fast_hot,20.5,mV,schematic"])
+    text, missing = spec_table.table([MAX_ROW], spec_table.read_values([path]))
+    assert not missing
+    assert "at most 150 mV" in text
+    assert "- 17.7 mV" in text
+    assert "20.5 mV (fast_hot)" in text
+    assert "failsafe_low, extracted core" in text
+
+
+def test_missing_row_is_reported(tmp_path):
+    path = write_values(tmp_path / "values.csv", ["ripple_low,typical,17.7,mV,schematic"])
+    _, missing = spec_table.table([MAX_ROW, WINDOW_ROW], spec_table.read_values([path]))
+    assert missing == ["v_reg"]
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    path = write_values(tmp_path / "values.csv", ["ripple_low,typical,lots,mV,schematic"])
+    with pytest.raises(spec_table.TableError):
+        spec_table.read_values([path])
+    with pytest.raises(spec_table.TableError):
+        spec_table.read_values([tmp_path / "absent.csv"])
+    (tmp_path / "columns.csv").write_text("row,value\nripple_low,1\n")
+    with pytest.raises(spec_table.TableError):
+        spec_table.read_values([tmp_path / "columns.csv"])
