@@ -108,7 +108,8 @@ Curves
 
 The supply loss below is the typical failsafe_low run of ``make curves`` (``signoff sim
 signoff/towdrive.toml failsafe_low --corner typical --samples 0``, extracted core), whose figures are
-those of the CI run at typical. VS and VH fall at 5 us, the bias starts, the pump lifts GATE, and
+close to those of the CI run at typical (it ran before XM7 was lengthened, which delays the turn-on by
+0.09 us). VS and VH fall at 5 us, the bias starts, the pump lifts GATE, and
 DRAIN settles in the 1.3 to 1.9 V window 17 us after the loss. The small bump at 60 us is the 0.1 V VBAT step that the loop_stability row judges.
 
 .. image:: plots/supply_loss.png
@@ -158,5 +159,5 @@ and the figures in full.
 
 The model's mismatch budget for the same point is 22.3 mV one sigma (``make sweeps``, typical, 27 C),
 two thirds of the spread of the samples, so the samples are the figure to design with. The samples
-were run before C_COMP, the level shifter's capacitors and XM21 were added, none of which acts on the
-settled drain's DC level.
+were run before C_COMP grew, the level shifter's capacitors and XM21 were added and XM7 was lengthened,
+none of which acts on the settled drain's DC level.

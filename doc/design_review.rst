@@ -43,10 +43,10 @@ bench or run that now covers it. Figures quoted elsewhere name their run.
      - serious
      - A narrow regulation transition gave a crossover of 2 to 14 MHz, on top of the ring, with 2 to 13
        degrees of phase margin.
-     - Transition about 0.4 V wide, I_DIS ratio-matched to I_CH, C_COMP of 8 pF on GATE, crossover
-       near 0.26 MHz, VBAT step cut to 0.1 V.
-     - ``loop_stability`` (ring-averaged ``overshoot_ratio``, at most 0.058 in the clean-clone CI run),
-       failsafe_on and settle at slow_cold. The model bench's ``ugf_ratio`` is not built yet.
+     - Transition about 0.4 V wide, I_DIS ratio-matched to I_CH, C_COMP on GATE (8 pF at first, 10.8 pF
+       once the model showed 0.26 of the ring at slow_cold), VBAT step cut to 0.1 V.
+     - ``loop_stability`` (ring-averaged ``overshoot_ratio``), failsafe_on and settle at slow_cold, and
+       the project row ``model_loop_bandwidth`` on the model bench's ``ugf_ratio`` (at most 0.2).
    * - R5
      - moderate
      - A Vgs plus PTAT form at 1.6 V moved 100 to 155 mV over temperature and had a 3 sigma mismatch
@@ -54,14 +54,18 @@ bench or run that now covers it. Figures quoted elsewhere name their run.
      - V_REG is a fixed ratio of a flatter reference, devices sized for 60 mV at 3 sigma, ripple
        designed to 100 mV.
      - ``drain_min_mismatch`` and ``drain_max_mismatch`` at three corners, met in the clean-clone CI
-       run. The crossing runs are made for the driver and regulator block benches only.
+       run. The crossing runs are made for the driver and regulator block benches only. The 30-sample
+       record at typical gives 99 mV at 3 sigma, above the 60 mV aimed at, and the model's sweeps give
+       52 to 69 mV over temperature, above 50 mV. Both stay in signoff/pending.
    * - R6
      - moderate
      - At fast_hot with VH = VBAT = 3.6 V the switch and the blocked devices see up to 3.65 V, above the
        3.3 V rating, which holds only for L of at least 0.6 um (NMOS) and 0.5 um (PMOS).
      - Those lengths on every device whose VGS can pass 3.3 V.
      - ``device_hv_v`` in the failsafe and switching benches, the largest voltage across the terminals
-       of any hv device, open at 5.30 V at typical and without rows yet, and the ``gate_peak`` rows, met.
+       of any hv device, without rows yet, and the ``gate_peak`` rows, met. It first read 5.30 V at
+       typical. After the fixes in the note on device over-voltage it reads 4.31 V (XS1, on the well
+       node WEAK) in failsafe_low and 3.65 V in switching, listed in signoff/pending.
    * - R7
      - moderate
      - At slow_cold with IN high before the loss, FSEN released the handover at the bias floor, and a

@@ -62,10 +62,11 @@ Model bench
 -----------
 
 ``model/bench.py`` is the command bench ``model`` in ``signoff/towdrive.toml``. It writes each block
-deck from ``model/decks/`` with the corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the
-drawn ring, pump and regulator are their extracted netlists. It then runs one supply loss of the
-whole circuit (IN low, no VBAT step, 50 us) and takes the transistors' regulated drain as the mean
-drain from 40 us to 50 us. Any failed simulation or unreadable table makes it exit non-zero.
+deck from ``model/decks/`` with the corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the drawn
+ring, pump and regulator are their extracted netlists. It then runs one supply loss of the whole circuit
+(IN low, no VBAT step, 40 us) and takes the transistors' regulated drain as the mean drain from 32 us to
+40 us, after the slowest corner has settled. Any failed simulation or unreadable table makes it exit
+non-zero.
 
 .. list-table:: Figures of the model bench
    :header-rows: 1
@@ -75,7 +76,7 @@ drain from 40 us to 50 us. Any failed simulation or unreadable table makes it ex
    * - vd_model_v
      - regulated drain of the model at the corner's VBAT and 90 ohm
    * - vd_transistor_v
-     - mean drain of the whole circuit, 40 us to 50 us
+     - mean drain of the whole circuit, 32 us to 40 us
    * - vd_error_mv
      - difference of the two (row ``model_agreement``, at most 50 mV)
    * - ugf_ratio

@@ -217,7 +217,9 @@ Model sweeps
 ``benches/records/records.toml``) at each corner and at -40, 0, 27 and 85 C, twelve runs, and then
 ``model/sweep.py`` solves the model over VBAT 3.0 to 3.6 V and loads of 60 to 150 ohm into
 ``build/model/sweep.csv``. All figures here come from the model, with the drawn blocks extracted in
-its block runs. It ran once on 2026-12-22 on the final circuit of this change. The first attempt
+its block runs. It ran on 2026-12-22, before the kick switch XM7 was lengthened from 4 um to 12 um.
+That change moved the whole circuit's bias start at typical by 2 ns and its turn-on by 0.09 us
+(failsafe_low, extracted core), so the sweeps were not repeated. The first attempt
 failed at fast_hot at 0 C and 27 C, where the pump deck found no operating point with DRAIN starting
 at VBAT. The deck now lets DRAIN rise from 0 V, and the second attempt ran at every point. It showed
 the regulated drain flat against VBAT from 3.0 to 3.2 V, because the gate then sat below the lowest
@@ -259,7 +261,7 @@ Ripple with a 0.2 ns step limit
 ``benches/records/ripple_fine.sp`` is failsafe_low at typical with a 0.2 ns step limit and the
 waveforms written on a 0.4 ns grid, up to 60 us and without the VBAT step (``signoff sim
 benches/records/records.toml ripple_fine --corner typical --samples 0``, extracted core, run once on
-2026-12-22 on the final circuit of this change). It read a ripple of 17.8 mV peak to peak from 45 us to
+2026-12-22, before XM7 was lengthened). It read a ripple of 17.8 mV peak to peak from 45 us to
 60 us, against 16.4 mV from the same circuit with the benches' 1 ns step limit (``signoff sim
 signoff/towdrive.toml failsafe_low --corner typical --samples 0``). The finer step adds about 1.4 mV,
 well inside the 150 mV limit, so the CI benches keep the 1 ns step. The settled drain, turn-on time and

@@ -28,3 +28,6 @@ Two traps met on the way, both in the solver rather than the circuit:
 * With the extracted core a failsafe run takes 5 to 6.5 CPU minutes, and three runs sharing a loaded
   machine ran past the benches' 10 minute limit. The failsafe benches now allow 30 minutes and
   ``slow_loss`` 60.
+* To shorten CI, ``slow_loss`` was tried with a 4 ns step limit. It ran through at slow_cold and
+  fast_hot in 7.6 CPU minutes instead of about 12, but stopped with "timestep too small" at typical
+  at 378 us, on the drain while it regulated, so it keeps 2 ns.
