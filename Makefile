@@ -74,14 +74,15 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only SIGNOFF PASS is signed off
-# The drawn blocks' configurations run beside the main one at the lowest priority, so they fill the
-# cores that its long runs leave idle. Each writes its own log, printed whole once all have ended.
+# The drawn blocks' configurations are short, so they run beside the main one and fill the cores that
+# its long runs leave idle. Each writes its own log, printed whole once all have ended. They are not
+# run at a lower priority, because signoff's time-outs count wall time.
 BLOCK_CONFIGS := $(filter-out signoff/towdrive.toml %.limits.toml,$(CONFIGS))
 signoff: setup
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(BLOCK_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  nice -n 19 signoff run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	echo "== signoff run signoff/towdrive.toml"; signoff run signoff/towdrive.toml || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

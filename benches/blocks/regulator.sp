@@ -89,7 +89,8 @@ let t_peak = -1e31
 let final = -1e31
 let valley = -1e31
 let i_drain = -1e31
-tran 1n 50u
+* The loop has no ring here, so a 10 ns step resolves it and keeps the extracted run short.
+tran 10n 50u
 meas tran vd_settled avg v(drain) from=20u to=30u
 meas tran vd_max max v(drain) from=20u to=30u
 meas tran vd_min min v(drain) from=20u to=30u
