@@ -173,7 +173,7 @@ Model (model)
 ``model`` is a command bench, ``python3 model/bench.py``. It simulates the blocks behind the behavioural
 model at the corner (switch, regulator with a real bias, bias start, and bias with ring and pump held at
 the regulation point), solves the model, and then runs one supply loss of the whole circuit with IN low
-and no VBAT step for 40 us. vd_transistor_v is the mean drain from 32 us to 40 us and vd_model_v the
+and no VBAT step for 50 us. vd_transistor_v is the mean drain from 40 us to 50 us and vd_model_v the
 model's regulated drain, and vd_error_mv is their difference. ``doc/model.rst`` gives the equations and
 the other figures. The bench exits non-zero when any of its simulations fails or leaves a table that
 cannot be read.

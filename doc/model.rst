@@ -76,7 +76,7 @@ non-zero.
    * - vd_model_v
      - regulated drain of the model at the corner's VBAT and 90 ohm
    * - vd_transistor_v
-     - mean drain of the whole circuit, 32 us to 40 us
+     - mean drain of the whole circuit, 40 us to 50 us
    * - vd_error_mv
      - difference of the two (row ``model_agreement``, at most 50 mV)
    * - ugf_ratio

@@ -21,8 +21,8 @@ BIAS_STARTED = 100e-9
 START_WINDOW = (3.5e-6, 5e-6)
 HELD_WINDOW = (9e-6, 17e-6)
 PUMP_STOP = "17u"
-FAILSAFE_STOP = "40u"
-FAILSAFE_WINDOW = (32e-6, 40e-6)
+FAILSAFE_STOP = "50u"
+FAILSAFE_WINDOW = (40e-6, 50e-6)
 MISMATCH_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib"
 
 
