@@ -64,8 +64,8 @@ Model bench
 ``model/bench.py`` is the command bench ``model`` in ``signoff/towdrive.toml``. It writes each block
 deck from ``model/decks/`` with the corner's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the drawn
 ring, pump and regulator are their extracted netlists. It then runs one supply loss of the whole circuit
-(IN low, no VBAT step, 40 us) and takes the transistors' regulated drain as the mean drain from 32 us to
-40 us, after the slowest corner has settled. Any failed simulation or unreadable table makes it exit
+(IN low, no VBAT step, 50 us) and takes the transistors' regulated drain as the mean drain from 40 us to
+50 us, after the slowest corner has settled. Any failed simulation or unreadable table makes it exit
 non-zero.
 
 .. list-table:: Figures of the model bench

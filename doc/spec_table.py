@@ -88,13 +88,15 @@ def table(rows, values):
         if not entries:
             missing.append(name)
             continue
-        typical = [entry for entry in entries if entry[0] == "typical"]
+        typical = [entry for entry in entries if entry[0].split()[0] == "typical" and "sample" not in entry[0]]
+        typical_text = figure(*worst(row, typical)[1:3]) if typical else ""
         where, value, unit, netlist = worst(row, entries)
+        bench = row["figure"].split(".")[0]
         name_text = f"{name} (stretch)" if row.get("stretch") else name
         lines += [f"   * - {name_text}", f"     - {limit_text(row)}",
-                  f"     - {figure(typical[0][1], typical[0][2]) if typical else ''}",
+                  f"     - {typical_text}",
                   f"     - {figure(value, unit)} ({where})",
-                  f"     - {row['figure'].split('.')[0]}, {SOURCES.get(netlist, netlist)}"]
+                  f"     - {'model bench' if bench == 'model' else bench}, {SOURCES.get(netlist, netlist)}"]
     return "\n".join(lines) + "\n", missing
 
 

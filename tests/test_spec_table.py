@@ -49,3 +49,13 @@ def test_garbled_or_missing_values_fail(tmp_path):
     (tmp_path / "columns.csv").write_text("row,value\nripple_low,1\n")
     with pytest.raises(spec_table.TableError):
         spec_table.read_values([tmp_path / "columns.csv"])
+
+
+def test_typical_is_the_worst_of_its_settings(tmp_path):
+    path = write_values(tmp_path / "values.csv", ["ripple_low,typical vh=3.0,12.0,mV,schematic",
+                                                  "ripple_low,typical vh=3.6,14.0,mV,schematic",
+                                                  "ripple_low,typical sample 1,99.0,mV,schematic",
+                                                  "ripple_low,fast_hot vh=3.6,20.0,mV,schematic"])
+    text, _ = spec_table.table([MAX_ROW], spec_table.read_values([path]))
+    assert "- 14 mV" in text
+    assert "99 mV (typical sample 1)" in text

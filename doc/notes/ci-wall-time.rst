@@ -19,6 +19,7 @@ What was tried:
   run failed, and the configurations are back at normal priority.
 * The regulator's block bench runs its closed loop, which has no ring, on a 10 ns step instead of
   1 ns, which cut the bench from several minutes to about 30 s a corner. With that and the model's
-  run at 40 us, CI took 1903 s and passed.
+  run at 40 us, CI took 1903 s and passed. With the model's run back at 50 us the final clean-clone
+run took 1996 s and passed.
 
 The wall time stays above 30 minutes, and signoff/pending lists it.

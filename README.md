@@ -59,15 +59,28 @@ extracted netlist. `doc/core.png`, made by `layout/picture.py` from the GDS, sho
 ## Results
 
 `doc/datasheet.rst` holds the table of every row of the specification and of the project's own rows,
-written by `doc/spec_table.py` from one clean-clone run of `.ci/run` (CI_RUN_LINE). In that run the ring,
+written by `doc/spec_table.py` from one clean-clone run of `.ci/run` (2026-12-23, commit 5464f62, `signoff run` on each configuration inside `make test`). In that run the ring,
 pump and regulator were simulated from their extracted layout (Magic, capacitance only), and the level
 shifter, driver, bias and switch as schematics with estimated wire loads. signoff labels such mixed runs
-"on the schematic". The verdict was VERDICT_LINE.
+"on the schematic". The verdict was `SIGNOFF PASS` for `signoff/towdrive.toml` and for the three drawn blocks' configurations, with every planted fault caught.
 
-HEADLINE_TABLE
+| Row | Limit | Worst | Where | Typical |
+|---|---|---|---|---|
+| Switch on after supply loss (failsafe_on) | at most 40 us | 19.7 us | slow_cold | 14.3 us |
+| Drain settles, IN low (settle_low) | at most 40 us | 23.1 us | slow_cold | 17.4 us |
+| Regulated drain, lowest (drain_min_low) | at least 1.3 V | 1.47 V | fast_hot | 1.558 V |
+| Regulated drain, highest (drain_max_low) | at most 1.9 V | 1.679 V | slow_cold | 1.575 V |
+| Regulated drain with mismatch, lowest | at least 1.3 V | 1.449 V | fast_hot sample 2 | |
+| Regulated drain with mismatch, highest | at most 1.9 V | 1.725 V | slow_cold sample 4 | |
+| Drain ripple, IN low (ripple_low) | at most 150 mV | 20.5 mV | slow_cold | 17.7 mV |
+| Failsafe current from the drain | at most 20 uA | 11.3 uA | typical | 11.3 uA |
+| Standby current, 27 C (standby_current) | at most 50 nA | 2.25 nA | fast_hot temp=27 | 1.63 nA |
+| Delay IN to drain on, VS = 1.08 V (delay_on) | at most 300 ns | 17.8 ns | slow_cold vdd=1.08 | 12.9 ns |
+| Loop overshoot ratio (loop_stability) | at most 0.3 | 0.069 | fast_hot | 0.06 |
+| Model against transistors (model_agreement) | at most 50 mV | 1.9 mV | fast_hot | 0.57 mV |
 
 The behavioural model (`doc/model.rst`) takes its parameters from block runs at each corner. Its
-regulated drain agrees with the whole circuit within MODEL_WORST mV at every corner (model bench, same CI
+regulated drain agrees with the whole circuit within 1.9 mV at every corner (model bench, same CI
 run). Its sweeps of VBAT, load and temperature, the 30-sample mismatch run and the other runs kept outside
 CI are in `doc/records.rst`. The check of every MOS device's own terminal voltages (`doc/benches.rst`) runs
 in the failsafe and switching benches but gates no row, because a few devices still exceed 3.6 V. They
@@ -102,7 +115,10 @@ The results of `make records`, `make crossings`, `make sweeps` and `make mismatc
 `doc/records.rst`. CI runs `.ci/run`,
 which installs what it uses, calls `make test`, prints `signoff/pending` and fails on `SIGNOFF FAIL`.
 
-CI_TIME_PARAGRAPH
+On 8 cores the whole of `.ci/run` took 1996 s of wall time in that run, above the 30 minutes aimed at.
+`doc/notes/ci-wall-time.rst` gives what was tried, and `signoff/pending` lists it. One failsafe_low run takes
+5 to 6.5 CPU minutes with one ngspice thread, because the extracted regulator brings about 450 wiring
+capacitors, and slow_loss about 12.
 
 ## Layout of the repository
 
