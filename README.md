@@ -117,8 +117,9 @@ which installs what it uses, calls `make test`, prints `signoff/pending` and fai
 
 On 8 cores the whole of `.ci/run` took 1996 s of wall time in that run, above the 30 minutes aimed at.
 `doc/notes/ci-wall-time.rst` gives what was tried, and `signoff/pending` lists it. One failsafe_low run takes
-5 to 6.5 CPU minutes with one ngspice thread, because the extracted regulator brings about 450 wiring
-capacitors, and slow_loss about 12.
+5 to 6.5 CPU minutes with one ngspice thread (`time` on `signoff sim` outside CI, extracted core),
+because the extracted regulator brings about 450 wiring capacitors. A slow_loss run took about 12.5
+minutes of wall time in the same CI run, from its run folder's times.
 
 ## Layout of the repository
 
