@@ -7,6 +7,6 @@
 .include cells/pump.spice
 .include cells/regulator.spice
 .include cells/switch.spice
-.param in_before=0 step_on=1 step_size=0.1 tstop=75u step_limit=1n
+.param in_before=0 step_on=1 step_size=0.1 tstop=75u step_limit=2n
 .include benches/failsafe.inc
 .end

@@ -45,7 +45,14 @@ XMW1 VHI GATE VCP VHI sg13_hv_pmos w=1u l=0.5u  ; well switch
 XMW2 VHI VCP GATE VHI sg13_hv_pmos w=1u l=0.5u  ; as XMW1
 XMB GATE BG X VHI sg13_hv_pmos w=2u l=0.5u  ; 3.6 V across it with IN high, so L 0.5
 XMBN BG FSEN VSS VSS sg13_hv_nmos w=1u l=0.6u  ; opens the switch in failsafe
-XMBP BG DRAIN VHI VHI sg13_hv_pmos w=0.5u l=10u  ; long pull-up, on with IN high, tens of nA in failsafe
-XMBQ BG GATE VHI VHI sg13_hv_pmos w=0.5u l=10u  ; same, on with IN low
+* Once GATE passes VCP less a threshold neither well switch conducts, and GATE coupled VHI (and BG
+* with it) up to 3.69 V at fast_hot. Gate capacitors to ground hold VHI within a few tens of mV.
+XMCV1 VSS VHI VSS VSS sg13_hv_nmos w=2u l=4u  ; NB-unit size, about 20 fF each in inversion
+XMCV2 VSS VHI VSS VSS sg13_hv_nmos w=2u l=4u  ; second half
+* A long pull-up dumps its channel charge into BG as GATE or DRAIN swings, and at 10 um the
+* kick lifted BG to 3.87 V at fast_hot. At 2 um the kick is small and the fight with XMBN in
+* failsafe is still a few hundred nA.
+XMBP BG DRAIN VHI VHI sg13_hv_pmos w=0.5u l=2u  ; pull-up, on with IN high
+XMBQ BG GATE VHI VHI sg13_hv_pmos w=0.5u l=2u  ; same, on with IN low
 
 .ends pump

@@ -308,7 +308,7 @@ def draw_pump(devices_path):
         "hold_p": ("pmosHV", {"w": "0.5u", "l": "0.5u", "ng": 1}),
         "limiter": ("pmosHV", {"w": "1u", "l": "1u", "ng": 1}),
         "unit_p": ("pmosHV", {"w": "4u", "l": "4u", "ng": 1}),
-        "pull_up": ("pmosHV", {"w": "0.5u", "l": "10u", "ng": 1}),
+        "pull_up": ("pmosHV", {"w": "0.5u", "l": "2u", "ng": 1}),
         "flying": ("cmim", {"w": "35u", "l": "35u"}),
         "reservoir": ("cmim", {"w": "49u", "l": "49u"}),
         "limiter_cap": ("cmim", {"w": "14u", "l": "14u"}),
@@ -317,7 +317,7 @@ def draw_pump(devices_path):
     }, devices_path)
     length = {"driver_n": 0.6, "charge": 0.6, "switch_n": 0.6, "inverter_n": 0.6, "unit_n": 4,
               "weak_n": 2, "driver_p": 0.5, "transfer": 0.5, "blocking": 0.5, "switch_p": 0.5,
-              "hold_p": 0.5, "limiter": 1, "unit_p": 4, "pull_up": 10}
+              "hold_p": 0.5, "limiter": 1, "unit_p": 4, "pull_up": 2}
     top = gdstk.Cell("pump")
 
     # The PCells draw no gate contact, so each MOS cell gets a poly pad and contact below its channel.
@@ -330,7 +330,7 @@ def draw_pump(devices_path):
     # rows: activ bottom y and the Metal2 tracks of the channel below, top track first
     rows = {
         "n": (0.0, ["VSS", "D1", "PHI", "STOP", "DRAIN", "T1", "T2", "LIM", "NB", "LIMB", "VCP", "PREF",
-                    "BG", "FSEN"]),
+                    "BG", "FSEN", "VHI"]),
         "p_drain": (10.0, ["DRAIN", "D1A", "PHI", "D1", "STOP", "LIM", "FSEN", "LIMS", "PB", "LIMB"]),
         "p_vcp": (24.0, ["VCP", "T1", "T2", "LIM", "GATE", "PREF", "X"]),
         "p_vhi": (33.0, ["VHI", "GATE", "VCP", "BG", "X", "DRAIN"]),
@@ -346,7 +346,7 @@ def draw_pump(devices_path):
     # Metal3 risers between the channels and to the capacitors, STOP on the axis
     riser_x = {"STOP": 0.0, "PHI": -riser_pitch, "PHIB": riser_pitch, "T1": -5.0, "T2": 5.0,
                "D1": -7.0, "D2": 7.0}
-    for index, net in enumerate(["DRAIN", "VSS", "VCP", "LIM"]):
+    for index, net in enumerate(["DRAIN", "VSS", "VCP", "LIM", "VHI"]):
         riser_x[net] = -1.2 - index * riser_pitch
     for index, net in enumerate(["LIMB", "FSEN", "PREF", "BG", "GATE", "X"]):
         riser_x[net] = 1.2 + index * riser_pitch
@@ -393,6 +393,8 @@ def draw_pump(devices_path):
     # NMOS row, doubler halves mirrored about x = 0
     x = -10.8
     x = device("n", "switch_n", x, ("BG", "FSEN", "VSS"))
+    x = device("n", "unit_n", x, ("VSS", "VHI", "VSS"))
+    x = device("n", "unit_n", x, ("VSS", "VHI", "VSS"))
     x = device("n", "unit_n", x, ("VSS", "NB", "PREF"))
     x = device("n", "switch_n", x, ("VCP", "DRAIN", "DRAIN"))
     x = tap("n", "ptap", x + 0.4, "VSS")

@@ -147,7 +147,7 @@ def run_blocks(env, pdk_root):
 def run_failsafe(env):
     folder = Path(env["SIGNOFF_DIR"])
     text = sim.deck_text("failsafe", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                         {"in_before": 0, "step_on": 0, "step_size": 0.1, "tstop": FAILSAFE_STOP, "step_limit": "1n"}, top_level=True)
+                         {"in_before": 0, "step_on": 0, "step_size": 0.1, "tstop": FAILSAFE_STOP, "step_limit": "2n"}, top_level=True)
     text = text.replace(".include benches/failsafe.inc", f".include {sim.ROOT / 'benches' / 'failsafe.inc'}")
     sim.run_deck("failsafe", folder, text)
     waves = wf.read_wrdata(folder / "failsafe.txt")
@@ -210,7 +210,10 @@ def main():
         if args.save:
             save_blocks(blocks, Path(env["SIGNOFF_DIR"]) / "blocks.json", float(os.environ.get("SIGNOFF_TEMP", "nan")))
         if args.no_failsafe:
-            print(f"vd_model_v = {point.drain:.6g}")
+            for name, value in (("vd_model_v", point.drain), ("ugf_ratio", point.ugf_ratio)):
+                if not math.isfinite(value):
+                    raise model.ModelError(f"{name} is not a number")
+                print(f"{name} = {value:.6g}")
             return 0
         report(blocks, point, budget, run_failsafe(env))
     except (sim.SimulationError, model.ModelError, wf.MeasureError) as error:
