@@ -5,9 +5,9 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables layout picture blocks records crossings failsafe sweeps mismatch curves test pytest signoff clean
+.PHONY: all setup tables layout devices picture blocks records crossings failsafe sweeps mismatch curves test pytest signoff clean
 
-all: tables layout
+all: tables layout devices
 
 setup: $(VENV)/.ready
 
@@ -19,6 +19,10 @@ $(VENV)/.ready: requirements.txt
 # gm/ID and delay tables of the hv devices
 tables: setup
 	$(PYTHON) sizing/sweep.py --out build/tables
+
+# save list and per-device voltage check that every whole-circuit bench includes from build/
+devices: setup
+	$(PYTHON) benches/device_voltage.py --out build
 
 # drawn core: ring, pump and regulator into build/gds
 layout: setup
@@ -38,14 +42,14 @@ blocks: layout
 	  signoff sim benches/records/records.toml $$block --corner $(CORNER) --samples 0 || exit 1; done
 
 # runs kept outside CI, recorded in doc/records.rst
-records: layout
+records: layout devices
 	benches/records/run.sh all
 
-crossings: layout
+crossings: layout devices
 	benches/records/run.sh crossings
 
 # main job: supply loss with IN low, typical corner
-failsafe: layout
+failsafe: layout devices
 	signoff sim signoff/towdrive.toml failsafe_low --corner typical --samples 0
 
 # model sweeps of VBAT, load and temperature, from block runs at each corner and temperature
@@ -56,14 +60,14 @@ sweeps: layout
 	  --out build/model/sweep.csv > build/model/sweep.log || status=$$?; cat build/model/sweep.log; exit $$status
 
 # 30 fixed-seed mismatch samples of failsafe_low at typical, outside CI (about an hour at -j 3)
-mismatch: layout
+mismatch: layout devices
 	signoff sim signoff/towdrive.toml failsafe_low --corner typical --samples 30 --out build/mismatch -j 3
 	$(PYTHON) benches/mismatch.py build/mismatch
 
 # datasheet curves into doc/plots: supply loss from a typical failsafe_low run, the rest from the
 # model's sweep in build/model/sweep.csv
 CURVES_RUN := build/curves_failsafe
-$(CURVES_RUN)/spec/failsafe_low/typical/failsafe.txt: | layout
+$(CURVES_RUN)/spec/failsafe_low/typical/failsafe.txt: | layout devices
 	signoff sim signoff/towdrive.toml failsafe_low --corner typical --samples 0 --out $(CURVES_RUN)
 
 curves: setup $(CURVES_RUN)/spec/failsafe_low/typical/failsafe.txt

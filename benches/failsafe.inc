@@ -39,13 +39,13 @@ XMrep replica xdut.nb 0 0 sg13_hv_nmos w=2u l=4u
 + i(Vrep) i(Vvss) i(Vvs) i(Vvh)
 + v(xdut.xpump.t1) v(xdut.xpump.t2) v(xdut.xpump.d1) v(xdut.xpump.d2) v(xdut.xpump.vhi)
 + v(xdut.xpump.bg) v(xdut.xpump.x) v(xdut.a) v(xdut.ab)
-.include benches/device_save.inc
+.include build/device_save.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-.include benches/device_check.inc
+.include build/device_check.inc
 linearize
 wrdata failsafe.txt v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(in) v(xdut.vcp) v(xdut.phi) v(xdut.fsen)
 + i(Vrep) i(Vvss) i(Vvs) i(Vvh)

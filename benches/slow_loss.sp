@@ -38,6 +38,7 @@ Xdut in vs vh drain pgnd vss towdrive
 .options method=gear reltol=1e-4 rshunt=1e12
 .tran 5n {tstop} 0 2n
 .save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(xdut.fsen)
+.include build/device_save.inc
 
 .control
 run
@@ -69,6 +70,7 @@ echo "t_on_us = $&t_on_us"
 echo "vs_at_on_v = $&vs_at_on"
 echo "vd_min_v = $&vd_min"
 echo "vd_max_v = $&vd_max"
+.include build/device_check.inc
 quit 0
 .endc
 .end

@@ -34,6 +34,7 @@ Xdut in vs vh drain pgnd vss towdrive
 .nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
 .tran 10n 30u 0 20n
 .save i(Vvss) i(Vpgnd) i(Vvs) i(Vvh) v(drain) v(xdut.gate)
+.include build/device_save.inc
 
 .control
 run
@@ -51,6 +52,7 @@ let i_static_na = max(low_na, high_na)
 echo "i_low_na = $&low_na"
 echo "i_high_na = $&high_na"
 echo "i_static_na = $&i_static_na"
+.include build/device_check.inc
 quit 0
 .endc
 .end

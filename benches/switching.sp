@@ -32,7 +32,7 @@ Xdut in vs vh drain pgnd vss towdrive
 .nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
 .tran 0.2n 3u 0 0.5n
 .save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(in) v(xdut.a) v(xdut.ab) v(xdut.vcp)
-.include benches/device_save.inc
+.include build/device_save.inc
 
 .control
 run
@@ -60,7 +60,7 @@ echo "vg_max_v = $&vg_max"
 let vg_on_drop = vh_on - gate_on
 echo "vg_on_drop_v = $&vg_on_drop"
 echo "vd_on_v = $&drain_on"
-.include benches/device_check.inc
+.include build/device_check.inc
 quit 0
 .endc
 .end

@@ -19,6 +19,8 @@ run() {
       # kick capacitors removed, so only the static start-up is left
       sed -i '/^XC1 VS KICK/d; /^XC2 VH KICK/d' "$copy/cells/bias.spice" ;;
   esac
+  # the device check follows the copy's own cells
+  (cd "$copy" && python3 benches/device_voltage.py --out build > /dev/null) || { echo "$name: exit 1" >> "$out/status.txt"; return; }
   (cd "$copy" && signoff sim "$config" "$bench" --corner "$corner" --samples 0 "$@") > "$out/$name.log" 2>&1
   echo "$name: exit $?" >> "$out/status.txt"
 }
