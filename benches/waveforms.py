@@ -140,3 +140,19 @@ def overshoot_ratio(time, value, step_time, final_span):
     first = float(np.max(deviation[:lobe_end]))
     second = float(-np.min(deviation[lobe_end:])) if lobe_end < deviation.size else 0.0
     return max(0.0, second) / first
+
+
+def time_above(time, value, level):
+    """Total time that value spends above level, with each crossing interpolated."""
+    if time.size < 2:
+        raise MeasureError("under two samples")
+    excess = value - level
+    start, stop = excess[:-1], excess[1:]
+    span = np.diff(time)
+    both = (start > 0) & (stop > 0)
+    total = float(np.sum(span[both]))
+    # a segment that crosses the level counts the share of its length on the upper side
+    crossing = (start > 0) != (stop > 0)
+    upper = np.where(start > 0, start, stop)[crossing]
+    share = upper / np.abs(start - stop)[crossing]
+    return total + float(np.sum(share * span[crossing]))

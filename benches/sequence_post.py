@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Figures of the supply-sequence benches vs_loss, vh_loss and slow_loss_high, from their waveforms."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waveforms as wf  # noqa: E402
+from failsafe_post import vector  # noqa: E402
+
+DRAIN_LOW, DRAIN_HIGH = 1.3, 1.9
+WINDOW_SPAN = 10e-6
+RANGE_MIN = {"vs": 1.08, "vh": 3.0}
+DRAIN_ON_MAX = 0.4
+DRAIN_OFF_SHARE = 0.9
+FSEN_LOW_SHARE = 0.1
+STATIC_SPAN = 3e-6
+SETTLED_SPAN = 15e-6
+
+
+class Figures:
+    """Figures in the order they are made; one that cannot be made is kept as an error."""
+
+    def __init__(self):
+        self.values = {}
+        self.errors = []
+
+    def add(self, name, compute):
+        try:
+            self.values[name] = float(compute())
+        except wf.MeasureError as error:
+            self.errors.append(f"{name}: {error}")
+
+    def need(self, *names):
+        missing = [name for name in names if name not in self.values]
+        if missing:
+            raise wf.MeasureError(f"needs {', '.join(missing)}")
+        return [self.values[name] for name in names]
+
+
+def supply_events(t, supply, name):
+    """Loss (falling through 50%), start of the return (rising through 10%) and the time the supply is
+    back at its range minimum, or within 1 mV of its end level where that lies lower."""
+    level = float(supply[0])
+    loss = wf.first_crossing(t, supply, 0.5 * level, "fall", what=f"{name} falling through 50%")
+    back = wf.first_crossing(t, supply, 0.1 * level, "rise", after=loss, what=f"{name} rising through 10%")
+    ready_level = min(RANGE_MIN[name], float(supply[-1]) - 1e-3)
+    ready = wf.first_crossing(t, supply, ready_level, "rise", after=back,
+                              what=f"{name} rising through {ready_level:.3f} V")
+    return loss, back, ready
+
+
+def settled_after(t, value, low, high, start, what):
+    """First time from which value stays within low..high up to the end of the run."""
+    try:
+        return wf.last_outside(t, value, low, high, start, t[-1])
+    except wf.MeasureError as error:
+        raise wf.MeasureError(f"{what} at the end of the run") from error
+
+
+def vh_pin_average(t, vh_pin, phi, drain, start, stop):
+    """Worst VH pin current in start..stop, averaged over one ring period. A switch held fully on from VH
+    has no ring running, and then the mean over start..stop is taken."""
+    try:
+        period = wf.mean_period(t, phi, 0.5 * drain, start, stop)
+    except wf.MeasureError:
+        return abs(float(np.mean(wf.window(t, vh_pin, start, stop))))
+    averaged = wf.window(t, wf.moving_average(t, vh_pin, period), start, stop)
+    return float(np.max(np.abs(averaged[np.isfinite(averaged)])))
+
+
+def sequence_figures(waves, lost):
+    t = vector(waves, "time")
+    vs, vh, vbat = vector(waves, "vs"), vector(waves, "vh"), vector(waves, "vbat")
+    drain, fsen = vector(waves, "drain"), vector(waves, "v(xdut.fsen)")
+    phi, command = vector(waves, "v(xdut.phi)"), vector(waves, "in")
+    vss, pgnd = vector(waves, "i(vvss)"), vector(waves, "i(vpgnd)")
+    vs_source, vh_source = vector(waves, "i(vvs)"), vector(waves, "i(vvh)")
+
+    supply = vs if lost == "vs" else vh
+    loss, back, ready = supply_events(t, supply, lost)
+    in_high = float(command[0]) > 0.5 * float(vs[0])
+    rail = float(np.interp(loss, t, vbat))
+    window = (back - WINDOW_SPAN, back)
+    figures = Figures()
+
+    # switch on after the loss, and held on until the return
+    if lost == "vs":
+        on_level = 0.5 * (rail + DRAIN_HIGH)
+
+        def on_time():
+            if np.interp(loss, t, drain) < on_level:
+                return 0.0
+            turn_on = wf.first_crossing(t, drain, on_level, "fall", after=loss,
+                                        what=f"drain falling through {on_level:.2f} V")
+            if turn_on > back:
+                raise wf.MeasureError("switch not on before VS returns")
+            return (turn_on - loss) * 1e6
+
+        figures.add("t_on_us", on_time)
+        figures.add("vd_peak_v", lambda: wf.window(t, drain, loss + figures.need("t_on_us")[0] * 1e-6,
+                                                   back).max())
+    else:
+        figures.add("t_settle_us", lambda: (wf.last_outside(t, drain, DRAIN_LOW, DRAIN_HIGH, loss, back)
+                                            - loss) * 1e6)
+
+    # window before the return
+    figures.add("vd_min_v", lambda: wf.window(t, drain, *window).min())
+    figures.add("vd_max_v", lambda: wf.window(t, drain, *window).max())
+    figures.add("ripple_mv", lambda: np.ptp(wf.window(t, drain, *window)) * 1e3)
+    if lost == "vs":
+        figures.add("i_vh_ua", lambda: vh_pin_average(t, -vh_source, phi, drain, *window) * 1e6)
+
+    # return: the switch follows IN and FSEN is low
+    if in_high:
+        follow = (-np.inf, DRAIN_ON_MAX, f"drain above {DRAIN_ON_MAX} V with IN high")
+    else:
+        level = DRAIN_OFF_SHARE * float(vbat[-1])
+        follow = (level, np.inf, f"drain below {level:.2f} V with IN low")
+    fsen_level = FSEN_LOW_SHARE * float(vbat[-1])
+    figures.add("t_drain_follow_us", lambda: max(0.0, settled_after(t, drain, *follow[:2], back, follow[2])
+                                                 - ready) * 1e6)
+    figures.add("t_fsen_low_us", lambda: max(0.0, settled_after(t, fsen, -np.inf, fsen_level, back,
+                                                                f"FSEN above {fsen_level:.2f} V")
+                                             - ready) * 1e6)
+    figures.add("t_follow_us", lambda: max(figures.need("t_drain_follow_us", "t_fsen_low_us")))
+
+    # static current once back; with IN high the switch channel carries the load, so it is left out
+    end = (t[-1] - STATIC_SPAN, t[-1])
+    if in_high:
+        static = vss - vs_source - vh_source
+    else:
+        static = vss + pgnd
+    figures.add("i_static_na", lambda: np.mean(wf.window(t, static, *end)) * 1e9)
+    return figures
+
+
+def slow_high_figures(waves):
+    t, drain = vector(waves, "time"), vector(waves, "drain")
+    figures = Figures()
+    figures.add("t_high_us", lambda: wf.time_above(t, drain, DRAIN_HIGH) * 1e6)
+    figures.add("vd_min_v", lambda: wf.window(t, drain, t[-1] - SETTLED_SPAN, t[-1]).min())
+    figures.add("vd_max_v", lambda: wf.window(t, drain, t[-1] - SETTLED_SPAN, t[-1]).max())
+    return figures
+
+
+def figures_of(bench, waves):
+    if bench == "vs_loss":
+        return sequence_figures(waves, "vs")
+    if bench == "vh_loss":
+        return sequence_figures(waves, "vh")
+    return slow_high_figures(waves)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["vs_loss", "vh_loss", "slow_loss_high"])
+    parser.add_argument("path", nargs="?", help="wrdata file (default: sequence.txt in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    path = args.path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sequence.txt")
+    try:
+        figures = figures_of(args.bench, wf.read_wrdata(path))
+    except wf.MeasureError as error:
+        print(f"sequence_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.values.items():
+        print(f"{name} = {value:.6g}")
+    for error in figures.errors:
+        print(f"sequence_post: {error}", file=sys.stderr)
+    return 1 if figures.errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+* slow_loss_high: VS and VH decay with a 300 us time constant, IN high, from the standby operating point
+.include cells/towdrive.spice
+.include cells/level_shifter.spice
+.include cells/driver.spice
+.include cells/bias.spice
+.include cells/ring.spice
+.include cells/pump.spice
+.include cells/regulator.spice
+.include cells/switch.spice
+
+* VS falls through 0.4 V at t_loss; the run ends 60 us later, as in slow_loss
+.param tau = 300u
+.param t_decay = 5u
+.param t_loss = {t_decay + tau * ln(vdd / 0.4)}
+.param tstop = {t_loss + 60u}
+.param step_limit = 2n
+
+* supplies, decaying like decoupled rails once their source has gone
+Vbat vbat 0 {vbat}
+Rload vbat drain 90
+Vvs vs_source 0 exp({vdd} 0 {t_decay} {tau} 1 1)
+Rvs vs_source vs 1
+Vvh vh_source 0 exp({vh} 0 {t_decay} {tau} 1 1)
+Rvh vh_source vh 1
+Vpgnd pgnd 0 0
+Vvss vss 0 0
+
+* IN high from a kit buffer on VS
+Vin in_source 0 {vdd}
+Rin in_source in_buffer 1k
+Xinbuf in in_buffer vs 0 sg13g2_buf_1
+
+Xdut in vs vh drain pgnd vss towdrive
+
+* IN-high standby operating point: switch on from VH, drain near 0.3 V
+.nodeset v(xdut.gate)={vh} v(drain)=0.3 v(xdut.vcp)=0.3 v(xdut.fsen)=0 v(xdut.nb)=0
+.options method=gear reltol=1e-4 rshunt=1e12
+.tran 5n {tstop} 0 {step_limit}
+.save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(xdut.fsen)
+.include build/device_save.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+.include build/device_check.inc
+linearize
+wrdata sequence.txt v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(xdut.fsen)
+quit 0
+.endc
+.end
