@@ -68,6 +68,71 @@ are a delay and a settled level, not ripple.
    * - vd_min_v, vd_max_v
      - lowest and highest DRAIN over the last 15 us of the run
 
+One supply lost and returned (vs_loss, vh_loss)
+-----------------------------------------------
+
+These two benches share ``benches/sequence.inc``. They start from the same standby operating point as
+the failsafe benches, with ``.nodeset`` on top-level nets only. One supply falls to 0 in 1 us at 5 us
+while the other stays at its corner level, and it comes back in 1 us from 44 us, so one run covers a
+loss and the return that follows it. The run ends at 60 us with a 1 ns step limit (the deck parameter
+``step_limit``), and ``benches/sequence_post.py`` takes the figures from waveforms written on a 2 ns
+grid. The window before the return, 34 us to 44 us, lies about 5 us after the released failsafe_low
+has settled at slow_cold.
+
+``vs_loss`` loses VS with VH present, and runs with IN low and with IN high before the loss (the
+parameter ``in_before``). With IN high the driver may instead hold the switch fully on from VH, so the
+window then reads the on-state drain, about 0.2 to 0.3 V, with a ripple near 0. The project's rows
+hold the window to 1.3 to 1.9 V with IN low only. ``vh_loss`` loses VH with VS present and IN high,
+where only the drain-fed section can hold the switch on. Its VH rise is also the edge that the device
+rows check for kicks above DRAIN, and the run's last 10 us start 5 us after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - t_on_us (vs_loss)
+     - from VS falling through 50% to DRAIN first below the midpoint of VBAT and 1.9 V, or 0 when it is
+       already below that level
+   * - vd_peak_v (vs_loss)
+     - highest DRAIN from that moment until VS rises back through 10%
+   * - t_settle_us (vh_loss)
+     - from VH falling through 50% to the last time DRAIN is outside 1.3 to 1.9 V before VH returns
+   * - vd_min_v, vd_max_v, ripple_mv
+     - lowest and highest DRAIN in the 10 us before the supply rises back through 10%, and their
+       difference
+   * - i_vh_ua (vs_loss)
+     - current into the VH pin averaged over one ring period, largest magnitude in the same window. With
+       no ring running (switch held on from VH) it is the mean over the window.
+   * - t_drain_follow_us, t_fsen_low_us, t_follow_us
+     - from the returning supply reaching its range minimum (VS 1.08 V, VH 3.0 V) until DRAIN stays
+       above 90% of VBAT (IN low) or below 0.4 V (IN high) to the end of the run, until FSEN stays
+       below 10% of VBAT, and the later of the two. Each reads 0 when the condition already holds.
+   * - i_static_na
+     - static current over the last 3 us, as in standby: the VSS and PGND returns with IN low, the VSS
+       return and the VS and VH pins with IN high
+
+Slow supply decay with IN high (slow_loss_high)
+-----------------------------------------------
+
+``slow_loss_high`` is slow_loss with IN high. It starts from the IN-high standby state, switch on from VH
+and DRAIN near 0.3 V, and has the same decay, run length and 2 ns step limit. Its waveforms are written
+on a 5 ns grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - t_high_us
+     - total time that DRAIN spends above 1.9 V over the whole run, each crossing interpolated. The run
+       starts 5 us before the decay with the switch on, so this counts from the start of the decay.
+   * - vd_min_v, vd_max_v
+     - lowest and highest DRAIN over the last 15 us of the run
+
+A figure that cannot be made (a crossing that is never found, a drain still outside its range at the
+end) is reported by name, the post script prints every other figure, and it exits with status 1.
+
 Switching and standby
 ---------------------
 
@@ -90,9 +155,10 @@ figures read.
 Device terminal voltages
 ------------------------
 
-failsafe_low, failsafe_high and switching check the voltages across every MOS device of the circuit.
-For each device we take the largest magnitude over the run of Vgs, Vgd and Vds and of the gate, drain
-and source to the bulk (the n-well of a PMOS), at the simulator's own time points.
+Every whole-circuit bench (failsafe_low, failsafe_high, switching, standby, slow_loss, slow_loss_high,
+vs_loss and vh_loss) checks the voltages across every MOS device of the circuit. For each device we take
+the largest magnitude of Vgs, Vgd and Vds and of the gate, drain and source to the bulk (the n-well of a
+PMOS), at the simulator's own time points, and the lowest level of every n-well against ground.
 
 .. list-table::
    :header-rows: 1
@@ -101,38 +167,50 @@ and source to the bulk (the n-well of a PMOS), at the simulator's own time point
      - Definition
      - Limit
    * - device_hv_v
-     - largest terminal voltage of any hv device (``sg13_hv_nmos``, ``sg13_hv_pmos``)
-     - 3.6 V, the top of the VH and DRAIN range
+     - largest terminal voltage of any hv device (``sg13_hv_nmos``, ``sg13_hv_pmos``) over the run
+     - 3.7 V
+   * - device_settled_v
+     - the same over the last 10 us of the run (the whole run when it is shorter)
+     - 3.6 V
+   * - nwell_min_v
+     - lowest voltage of any PMOS bulk net, hv or lv, over the run
+     - -0.3 V
    * - device_lv_v
-     - largest terminal voltage of any lv device (``sg13_lv_nmos``, ``sg13_lv_pmos``)
-     - 1.32 V, the top of the VS range
+     - largest terminal voltage of any lv device (``sg13_lv_nmos``, ``sg13_lv_pmos``), printed only
+     -
+
+The 3.6 V limit keeps every device inside the top of the VH and DRAIN range once a run has settled, and
+3.7 V is the specification's gate limit applied to every device. The models have no well-to-substrate
+diode, so an n-well below -0.3 V would inject into the substrate in silicon without showing in the run.
 
 The device list is read from the schematic. ``benches/device_voltage.py`` follows the hierarchy of
-``cells/*.spice`` down from ``towdrive`` and writes two includes. ``benches/device_save.inc`` saves every
-net on a MOS terminal, and ``benches/device_check.inc`` runs in the control block right after ``run``.
-The check measures each pair of nets that some device has across two of its terminals once, so 160
-devices give 274 pairs. Both includes are committed, and a test fails when they no longer match the
-cells, so after any change in ``cells/`` they must be written again::
+``cells/*.spice`` down from ``towdrive`` and writes two includes into ``build/``, where every bench takes
+them from. ``make`` writes them (the ``devices`` target, part of ``all``), so they always follow the
+cells and are never committed. ``build/device_save.inc`` saves every net on a MOS terminal, and
+``build/device_check.inc`` runs in the control block right after ``run``. The check measures each pair
+of nets that some device has across two of its terminals once, so 160 devices give 274 pairs, and 8
+n-well nets. To write them by hand::
 
-   build/venv/bin/python3 benches/device_voltage.py
+   build/venv/bin/python3 benches/device_voltage.py --out build
 
 The kit's ``sg13g2_buf_1`` that drives IN and the replica NMOS of the failsafe benches belong to the
 benches, not to the circuit, and are not checked. The extracted ring, pump and regulator keep their
 schematic net names, so the same nets are probed on the schematic and on the extracted layout. A net
 missing from a run leaves its pair unmeasured, and the check then ends ngspice with exit status 1 before
-it prints the figures.
+it prints the figures. A missing include stops ``signoff`` before the run starts.
 
-Each run folder also gets ``device_voltage.txt`` with one row per net pair and device kind, worst first.
-A row holds the peak voltage, the last time it is reached, the kind, the two nets, and every device with
-the terminals it has across them. For example, a ``signoff sim`` run of switching at typical with VH = 3.6 V
-starts with::
+Each run folder also gets ``device_voltage.txt`` in three parts, each worst first: the peak over the run
+for each net pair and device kind, the peak over the last 10 us, and the lowest level of each n-well. A
+pair's row holds the peak voltage, the last time it is reached, the kind, the two nets, and every device
+with the terminals it has across them. An n-well's row holds its lowest level and time, ``nwell``, the
+net and the PMOS devices on it. For example, a ``signoff sim`` run of switching at typical with VH =
+3.6 V starts with::
 
-   5.29726 1.75086E-06 hv vh xdut.xbias.gated xdut.xbias.xm7(gd)
+   # peak over the run
+   3.65323 5.13286E-07 hv vh xdut.xbias.gated xdut.xbias.xm7(gd) xdut.xbias.xm21(gd)
 
 Rows of the supply pairs read up to about 2 mV above the supply, from ringing through the 1 ohm
-source. The check adds 1 to 2% of CPU time to a failsafe_low run and a 28 kB report to its 16 MB run
-folder. Two runs with the check took 318 s and 321 s of user time against 314 s without it, each a
-``signoff sim`` at typical with the extracted core.
+source.
 
 Block benches
 -------------

@@ -83,8 +83,10 @@ The behavioural model (`doc/model.rst`) takes its parameters from block runs at 
 regulated drain agrees with the whole circuit within 1.9 mV at every corner (model bench, same CI
 run). Its sweeps of VBAT, load and temperature, the 30-sample mismatch run and the other runs kept outside
 CI are in `doc/records.rst`. The check of every MOS device's own terminal voltages (`doc/benches.rst`) runs
-in the failsafe and switching benches but gates no row, because a few devices still exceed 3.6 V. They
-are listed in `signoff/pending` with their figures.
+in every whole-circuit bench, and its rows ask for at most 3.7 V across any hv device in a run, 3.6 V
+over the run's last 10 us, and no n-well below -0.3 V. The rows that the released circuit misses are
+listed in `signoff/pending` with their figures, as are those of the supply-sequence benches (VS or VH
+lost alone and returned, and a slow decay with IN high).
 
 ## Running it
 
@@ -135,4 +137,4 @@ minutes of wall time in the same CI run, from its run folder's times.
 | `tests/` | Tests of the project's own measurement and table code, and the planted faults in `tests/faults/` |
 
 What is not built yet (the current limit and the thermal shutdown) is listed in `signoff/pending`, which
-CI prints, with every plan budget not yet met and the devices above 3.6 V.
+CI prints, with every plan budget not yet met and every device row not yet met.
