@@ -9,6 +9,6 @@
 .include cells/switch.spice
 * The window before the return, 34 us to 44 us, starts about 5 us after the released failsafe_low has
 * settled at slow_cold.
-.param in_before=1 vs_lost=1 vh_lost=0 t_loss=5u t_return=44u tstop=60u step_limit=1n
+.param in_before=1 vs_lost=1 vh_lost=0 t_loss=5u t_return=44u tstop=60u step_limit=2n
 .include benches/sequence.inc
 .end
