@@ -30,7 +30,9 @@ Xdut in vs vh drain pgnd vss towdrive
 * rshunt puts 1 Tohm from every node to ground. That adds about 1 pA per volt and node, which returns to
 * ground outside the VSS pin that the current figures read.
 .nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
-.tran 0.2n 3u 0 0.5n
+* The run goes on for 14 us after the off edge, so that the device check's last 10 us see the settled
+* off state. The pump's nodes recharge to VBAT from a few uV above it for about 4 us after that edge.
+.tran 0.5n 16u 0 1n
 .save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(in) v(xdut.a) v(xdut.ab) v(xdut.vcp)
 .include build/device_save.inc
 

@@ -139,6 +139,9 @@ Switching and standby
 ``switching`` powers the circuit at VS = 1.08 V and sends one IN pulse. t_on_ns and t_off_ns run from IN
 crossing VS/2 to DRAIN crossing VBAT/2. vg_on_drop_v is VH less GATE, and vd_on_v is DRAIN, both at
 1.7 us near the end of the pulse, so a gate that stops short of VH fails even when the delays are met.
+The run goes on to 16 us, so that the device check's last 10 us see the settled off state. At
+fast_hot the pump's nodes (VCP, VHI and the flying capacitors' tops) recharge to VBAT = 3.6 V from about
+20 uV above it for some 4 us after the off edge, so a shorter tail reads 3.60002 V there.
 The project's rows run it with VH at 3.0 V and at 3.6 V at every corner, because the level shifter's hv
 pull-ups are strongest against the 1.08 V pull-downs at VH = 3.6 V. ``standby`` holds IN low for 15 us
 and then high for 15 us, and takes the worse of the two static currents from the last 5 us of each.
