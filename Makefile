@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables layout devices picture blocks records crossings failsafe sweeps mismatch curves test pytest signoff clean
+.PHONY: all setup tables layout devices picture blocks records crossings sequences failsafe sweeps mismatch curves test pytest signoff clean
 
 all: tables layout devices
 
@@ -47,6 +47,10 @@ records: layout devices
 
 crossings: layout devices
 	benches/records/run.sh crossings
+
+# VS and VH lost in turn, returned in either order, decayed slowly or sagged (typical)
+sequences: layout devices
+	benches/records/run.sh sequences
 
 # main job: supply loss with IN low, typical corner
 failsafe: layout devices

@@ -37,6 +37,17 @@ case "${1:-all}" in
     run switching_slow_hot $towdrive switching slow_cold --at temp=85 &
     run switching_fast_cold $towdrive switching fast_hot --at temp=-40 &
     ;;
+  sequences)
+    run vh_first_low $records sequence2 typical &
+    run vh_first_high $records sequence2 typical --at in_before=1 &
+    run vs_first_low $records sequence2 typical --at vs_on=45u --at vh_on=65u &
+    run vs_first_high $records sequence2 typical --at in_before=1 --at vs_on=45u --at vh_on=65u &
+    wait
+    run vs_slow_low $records sequence2 typical --at vh_share=1 --at vs_edge=300u --at vs_on=400u &
+    run vh_slow_high $records sequence2 typical --at in_before=1 --at vs_share=1 --at vh_edge=300u --at vh_on=400u &
+    run vs_sag_low $records sequence2 typical --at vh_share=1 --at vs_share=0.5 --at vs_on=45u &
+    run vh_sag_high $records sequence2 typical --at in_before=1 --at vs_share=1 --at vh_share=0.6 --at vh_on=45u &
+    ;;
   all)
     run vbat_drop $records vbat_drop fast_hot &
     run slow_rise $records slow_rise slow_cold &
@@ -44,7 +55,7 @@ case "${1:-all}" in
     run no_kick_slow $towdrive slow_loss slow_cold &
     ;;
   *)
-    echo "usage: $0 [crossings|all]" >&2
+    echo "usage: $0 [crossings|sequences|all]" >&2
     exit 2
     ;;
 esac
