@@ -30,6 +30,7 @@ Xdut in vs vh drain pgnd vss towdrive
 * rshunt puts 1 Tohm from every node to ground. That adds about 1 pA per volt and node, which returns to
 * ground outside the VSS pin that the current figures read.
 .nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
++ v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh}
 .tran 0.2n 3u 0 0.5n
 .save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(in) v(xdut.a) v(xdut.ab) v(xdut.vcp)
 .include benches/device_save.inc

@@ -1,5 +1,5 @@
 * bias: beta multiplier, static and kick start-up, VS detector and FSEN, all on DRAIN
-.subckt bias DRAIN VS VH FSEN NB PB VSS
+.subckt bias DRAIN VS VH FSEN HOLD NB PB VSS
 
 * core
 XM1 NB NB VSS VSS sg13_hv_nmos w=2u l=4u ; NB unit reference, carries I_B

@@ -1,5 +1,5 @@
 * driver: gate driver on VH with a well-switched pull-up and a handover pull-down
-.subckt driver A AB GATE FSEN VH VSS
+.subckt driver A AB GATE FSEN HOLD VH VSS
 
 * VMAX, the higher of VH and GATE
 * XMA is gated by GATE rather than by a VH-present signal, so that it can never pass charge
@@ -14,17 +14,31 @@ XCV VMAX VSS cap_cmim w=17u l=17u ; 0.5 pF, limits the droop on the turn-off edg
 XMK1 K VH GATE VMAX sg13_hv_pmos w=0.5u l=0.5u ; drives gates only
 XMK2 K VH VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; drives gates only
 
+* failsafe copy on VMAX
+* CUT is FSEN moved to VMAX and kept until HOLD returns. FSEN and HOLD sit at DRAIN level, which is
+* only 1.3 V in regulation, so they flip the latch against weak long pull-ups. With the switch on
+* in normal mode HOLD is near 0.3 V, and the latch then keeps its cleared state by itself.
+XCP1 CUT CUTB VMAX VMAX sg13_hv_pmos w=0.5u l=4u ; weak, HOLD at 1.3 V must win against it
+XCN1 CUT CUTB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; latch
+XCP2 CUTB CUT VMAX VMAX sg13_hv_pmos w=0.5u l=4u ; weak, FSEN must win against it
+XCN2 CUTB CUT VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; latch
+XCS CUTB FSEN VSS VSS sg13_hv_nmos w=2u l=0.6u ; sets the cut
+XCR CUT HOLD VSS VSS sg13_hv_nmos w=4u l=0.6u ; clears it once both supplies are back
+
 * pull-down path
-XD1P ND A VH VH sg13_hv_pmos w=2u l=0.5u ; taper about 4 to the pull-down
+XD0P VHD CUT VH VH sg13_hv_pmos w=4u l=0.5u ; series cut, twice XD1P
+XD1P ND A VHD VH sg13_hv_pmos w=2u l=0.5u ; taper about 4 to the pull-down
 XD1N ND A VSS VSS sg13_hv_nmos w=1u l=0.6u ; taper about 4 to the pull-down
 XDC ND K VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; holds the pull-down off without VH
-XDF ND FSEN VSS VSS sg13_hv_nmos w=1u l=0.6u ; holds it off in failsafe against a decaying VH
+XDF ND CUT VSS VSS sg13_hv_nmos w=1u l=0.6u ; holds it off in failsafe
 XPD GATE ND VSS VSS sg13_hv_nmos w=10u l=0.6u ng=2 ; 10 pF fall near 10 ns at every corner
 
 * pull-up path
-XU1P X AB VH VH sg13_hv_pmos w=1u l=0.5u ; taper about 4 to the pre-driver
+XU0P VHU CUT VH VH sg13_hv_pmos w=2u l=0.5u ; series cut, twice XU1P
+XU1P X AB VHU VH sg13_hv_pmos w=1u l=0.5u ; taper about 4 to the pre-driver
 XU1N X AB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; taper about 4 to the pre-driver
 XUC X K VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; holds X low without VH
+XUF X CUT VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; holds X low in failsafe, so PG sits at VMAX
 
 * The last pre-driver runs from VMAX, so with VH absent the pull-up gate sits at GATE and
 * the pull-up cannot conduct from GATE into VH.
@@ -38,7 +52,7 @@ XPU GATE PG VH VMAX sg13_hv_pmos w=10u l=0.5u ng=2 ; 10 pF rise below 30 ns, sma
 * to drive a pull-down. We store charge from the last high GATE on STORE and switch it onto
 * HG once VH is gone. XMT is kept weak so that XH3 cannot drain STORE while VH falls.
 XMS STORE STORE GATE STORE sg13_hv_pmos w=0.5u l=0.5u ; peak detector, never feeds GATE back
-XCS STORE VSS cap_cmim w=10u l=10u ; 0.17 pF, six times the HG load
+XCS STORE VSS cap_cmim w=17u l=17u ; 0.5 pF, keeps the VH fall's kick through XMT's gate under 0.15 V
 XMT TAP VH STORE STORE sg13_hv_pmos w=0.5u l=10u ; weak, HG rises in about 0.3 us
 XH1 HG FSEN TAP STORE sg13_hv_pmos w=0.5u l=2u ; cut by FSEN
 XH2 HG FSEN VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; releases the handover on FSEN
@@ -59,5 +73,9 @@ Cw_pg PG VSS 3f
 Cw_hg HG VSS 3f
 Cw_store STORE VSS 2f
 Cw_tap TAP VSS 1f
+Cw_cut CUT VSS 3f
+Cw_cutb CUTB VSS 2f
+Cw_vhd VHD VSS 1f
+Cw_vhu VHU VSS 1f
 
 .ends driver
