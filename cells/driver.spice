@@ -22,20 +22,22 @@ XCP1 CUT CUTB VMAX VMAX sg13_hv_pmos w=0.5u l=4u ; weak, HOLD at 1.3 V must win 
 XCN1 CUT CUTB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; latch
 XCP2 CUTB CUT VMAX VMAX sg13_hv_pmos w=0.5u l=4u ; weak, FSEN must win against it
 XCN2 CUTB CUT VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; latch
-XCS CUTB FSEN VSS VSS sg13_hv_nmos w=2u l=0.6u ; sets the cut
-XCR CUT HOLD VSS VSS sg13_hv_nmos w=4u l=0.6u ; clears it once both supplies are back
+XLS CUTB FSEN VSS VSS sg13_hv_nmos w=2u l=0.6u ; sets the cut
+XLR CUT HOLD VSS VSS sg13_hv_nmos w=4u l=0.6u ; clears it once both supplies are back
 
 * pull-down path
-XD0P VHD CUT VH VH sg13_hv_pmos w=4u l=0.5u ; series cut, twice XD1P
-XD1P ND A VHD VH sg13_hv_pmos w=2u l=0.5u ; taper about 4 to the pull-down
+* The series cuts sit on the output side. On the supply side the pre-driver's channel fell with ND
+* as the cut opened, and its gate pulled the floating A 60 mV below ground at fast_hot.
+XD1P NDS A VH VH sg13_hv_pmos w=2u l=0.5u ; taper about 4 to the pull-down
+XD0P ND CUT NDS VH sg13_hv_pmos w=4u l=0.5u ; series cut, twice XD1P
 XD1N ND A VSS VSS sg13_hv_nmos w=1u l=0.6u ; taper about 4 to the pull-down
 XDC ND K VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; holds the pull-down off without VH
 XDF ND CUT VSS VSS sg13_hv_nmos w=1u l=0.6u ; holds it off in failsafe
 XPD GATE ND VSS VSS sg13_hv_nmos w=10u l=0.6u ng=2 ; 10 pF fall near 10 ns at every corner
 
 * pull-up path
-XU0P VHU CUT VH VH sg13_hv_pmos w=2u l=0.5u ; series cut, twice XU1P
-XU1P X AB VHU VH sg13_hv_pmos w=1u l=0.5u ; taper about 4 to the pre-driver
+XU1P XS AB VH VH sg13_hv_pmos w=1u l=0.5u ; taper about 4 to the pre-driver
+XU0P X CUT XS VH sg13_hv_pmos w=2u l=0.5u ; series cut, twice XU1P
 XU1N X AB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; taper about 4 to the pre-driver
 XUC X K VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; holds X low without VH
 XUF X CUT VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; holds X low in failsafe, so PG sits at VMAX
@@ -75,7 +77,7 @@ Cw_store STORE VSS 2f
 Cw_tap TAP VSS 1f
 Cw_cut CUT VSS 3f
 Cw_cutb CUTB VSS 2f
-Cw_vhd VHD VSS 1f
-Cw_vhu VHU VSS 1f
+Cw_nds NDS VSS 1f
+Cw_xs XS VSS 1f
 
 .ends driver
