@@ -54,7 +54,7 @@ XPU GATE PG VH VMAX sg13_hv_pmos w=10u l=0.5u ng=2 ; 10 pF rise below 30 ns, sma
 * to drive a pull-down. We store charge from the last high GATE on STORE and switch it onto
 * HG once VH is gone. XMT is kept weak so that XH3 cannot drain STORE while VH falls.
 XMS STORE STORE GATE STORE sg13_hv_pmos w=0.5u l=0.5u ; peak detector, never feeds GATE back
-XCS STORE VSS cap_cmim w=17u l=17u ; 0.5 pF, keeps the VH fall's kick through XMT's gate under 0.15 V
+XCS STORE VSS cap_cmim w=24u l=24u ; 1 pF, keeps the VH fall's kick through XMT's gate near 0.07 V
 XMT TAP VH STORE STORE sg13_hv_pmos w=0.5u l=10u ; weak, HG rises in about 0.3 us
 XH1 HG FSEN TAP STORE sg13_hv_pmos w=0.5u l=2u ; cut by FSEN
 XH2 HG FSEN VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; releases the handover on FSEN

@@ -158,6 +158,35 @@ and run on the extracted layout, each with one row:
      - static transfer, closed loop on a switch with a 0.1 V VBAT step, and leakage with the bias off
      - ``v_reg_block``, the drain level where I_DIS equals I_CH, 1.47 to 1.73 V
 
+The driver's block bench also runs four failsafe cases on the driver alone. There A and AB come from
+the level shifter with IN from the kit buffer, GATE carries the switch with its 90 ohm load and both
+halves of C_COMP, and a 1 uA source stands in for I_CH with a diode and 500 kohm to 0.6 V for the
+regulator's sink, so the gate settles near 1.55 V. FSEN and HOLD come through 10 kohm at 1.3 V, the
+lowest regulated drain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Sequence
+     - Figures
+   * - (a)
+     - VH present, VS lost with IN low, FSEN rises; VS returns with IN high, HOLD rises, FSEN falls
+     - ``t_release_us`` (FSEN to GATE at 1 V), ``vg_fsen_v``, ``i_vh_fsen_ua``, ``t_return_on_us`` (HOLD
+       to GATE within 0.1 V of VH)
+   * - (b)
+     - VS and VH decay with a 300 us time constant, IN high, FSEN rises with VH near 2 V
+     - ``vg_decay_v`` and ``vg_above_vh_v`` (GATE and GATE less VH at 399 us), ``i_vh_decay_ua``
+   * - (c)
+     - VS absent, IN low, FSEN high, VH rises from 0 to 3.6 V in 1 us
+     - ``vg_rise_up_mv``, ``vg_rise_down_mv`` (GATE excursions), ``i_vh_rise_ua``
+   * - (d)
+     - after (c), VS returns, HOLD rises, FSEN falls
+     - ``t_return_off_us`` (HOLD to the drain crossing half of VBAT)
+
+The VH currents are averages over a settled stretch (20 to 30 us, and 380 to 399 us in case (b)),
+positive out of VH.
+
 ``make blocks CORNER=slow_cold`` runs every block bench at one corner, the drawn ones through their own
 configuration and the bias, driver and level shifter through ``benches/records/records.toml``.
 

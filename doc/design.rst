@@ -34,8 +34,16 @@ hv threshold. Four more input units, switched in by HOLD, give it hysteresis, so
 instead of letting go gradually. HOLD shunts NB, keeps STX low and clears FSEN. With VS and VH present
 neither weak pull-up conducts, so standby pays nothing for the static start-up. FSEN comes from a drain
 detector with hysteresis: it rises once DRAIN passes about 1.8 V and falls below about 1.1 V or when VS
-returns. FSEN also holds the driver's pull-down off, so a VH that decays slowly cannot hold GATE against
-I_CH.
+returns. The bias brings its HOLD out to the driver as well.
+
+The driver keeps a copy of FSEN on VMAX, a latch whose output CUT is set by FSEN and cleared by HOLD.
+Both inputs sit at DRAIN level, which is only 1.3 V in regulation, so the latch has 4 um long pull-ups
+and wide input NMOS. CUT opens a series PMOS in each pre-driver and pulls the pre-driver outputs low, so
+the pull-down's gate sits at ground and the pull-up's gate at VMAX. Neither path can then act on GATE,
+whatever VH does between 0 and 3.6 V, and the latch draws no static current. With the switch on in
+normal mode HOLD is near 0.3 V, too low to clear anything, and the latch keeps its cleared state by
+itself. When both supplies return, HOLD clears CUT before FSEN falls, and the driver follows A and AB
+again within about 50 ns in the driver block bench.
 
 The ring has five stages starved by two NB and two PB units each, with a 60 fF cap_cmim per stage. It
 runs at 1.93 MHz at typical, 1.22 MHz at slow_cold and 3.03 MHz at fast_hot, with the drawn ring. A starved buffer and two
@@ -57,12 +65,12 @@ GATE to PGND, drawn as two 60 um halves because one MIM device may not exceed 56
 (``doc/model.rst``) puts the loop's unity-gain frequency at 0.18 of the ring frequency at slow_cold, where
 the ring is slowest, and C_COMP was raised from 8 pF to get it below the plan's fifth.
 
-The whole circuit holds 160 MOS devices of its own (two of them shorted dummies beside the regulator's
+The whole circuit holds 169 MOS devices of its own (two of them shorted dummies beside the regulator's
 pair), and the failsafe benches add four in the kit's input buffer. That is above the 150 that the plan
 set to keep a 75 us run near three CPU minutes. The static start-up and the VS detector added twelve,
-splitting the regulator's pair into units for matching added eight, and XM21, which holds the kick
-path's middle node while VH is present, added one. The README gives the CPU time that
-one run now takes.
+splitting the regulator's pair into units for matching added eight, XM21, which holds the kick path's
+middle node while VH is present, added one, and the driver's failsafe latch and cuts added nine. The
+README gives the CPU time that one run now takes.
 
 Drawn core
 ----------
