@@ -32,24 +32,24 @@ Driver block bench, schematic:
      - slow_cold
      - fast_hot
    * - (a) FSEN to GATE at 1 V, us
-     - 11.7
-     - 12.7
-     - 10.9
+     - 11.9
+     - 12.9
+     - 11.2
    * - (a) VH current, uA
      - -0.0008
      - -0.0012
-     - 0.00001
+     - -0.00002
    * - (a) HOLD to GATE on, us
-     - 0.040
-     - 0.048
-     - 0.031
+     - 0.041
+     - 0.049
+     - 0.032
    * - (b) GATE at 399 us, V (VH)
      - 1.520 (0.887)
      - 1.618 (0.806)
      - 1.412 (0.968)
    * - (c) GATE excursion on the VH rise, mV
      - +6.0, -1.9
-     - +5.6, -0.4
+     - +5.8, -0.4
      - +5.1, -4.7
    * - (c) VH current, uA
      - 0.0003
@@ -57,11 +57,15 @@ Driver block bench, schematic:
      - 0.0007
    * - (d) HOLD to drain off, us
      - 0.017
-     - 0.023
+     - 0.024
      - 0.009
+   * - handover, VH at 50% to GATE at 0.7 V, us
+     - 0.30
+     - 0.27
+     - 0.33
 
-The whole-circuit failsafe benches are unchanged within 1 us (failsafe_low turns on at 14.4 us at
-typical, 20.4 us at slow_cold and 11.0 us at fast_hot, schematic driver and extracted core). With the
+The whole-circuit failsafe benches are unchanged within 1 us (failsafe_low turns on at 14.9 us at
+typical, 20.4 us at slow_cold and 11.2 us at fast_hot, schematic driver and extracted core). With the
 released bias HOLD is only the VS hold, so the VS-only and VH-only losses run on the block bench alone.
 
 Left open: in case (a) at fast_hot A rests about 12 mV below ground, so XD1P reads 3.61 V over the
