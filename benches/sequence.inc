@@ -24,12 +24,12 @@ Xinbuf in in_buffer vs 0 sg13g2_buf_1
 
 Xdut in vs vh drain pgnd vss towdrive
 
-* Standby operating point, as in the failsafe benches, with .nodeset on top-level nets only so that the
-* deck does not depend on the blocks' inner names.
+* Standby operating point, as in the failsafe benches. The driver's failsafe latch is the one inner
+* node set, because the operating point does not find its cleared state from the top-level nets alone.
 .param gate_standby = {in_before * vh}
 .param drain_standby = {in_before > 0.5 ? 0.3 : vbat}
 .nodeset v(xdut.gate)={gate_standby} v(drain)={drain_standby} v(xdut.vcp)={drain_standby}
-+ v(xdut.fsen)=0 v(xdut.nb)=0
++ v(xdut.fsen)=0 v(xdut.nb)=0 v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh}
 .options method=gear reltol=1e-4 rshunt=1e12
 .tran {2 * step_limit} {tstop} 0 {step_limit}
 .save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(in) v(xdut.fsen) v(xdut.phi) v(xdut.vcp)
