@@ -1,5 +1,5 @@
-* bias: beta multiplier, static and kick start-up, VS detector and FSEN, all on DRAIN
-.subckt bias DRAIN VS VH FSEN NB PB VSS
+* bias: beta multiplier, start-up, VS and VH detectors and FSEN, all on DRAIN
+.subckt bias DRAIN VS VH FSEN HOLD NB PB VSS
 
 * core
 XM1 NB NB VSS VSS sg13_hv_nmos w=2u l=4u ; NB unit reference, carries I_B
@@ -8,51 +8,59 @@ XR1 RS VSS VSS rppd w=0.5u l=54u b=7 ; sets I_B through the Vgs difference
 XM3 PB PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; PB unit reference
 XM4 NB PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; unit, feeds the NB diode
 
-* VS detector, from DRAIN
-* HOLD sits at DRAIN while VS is present and drops to 0 once VS falls below about one hv threshold.
-* XH3 and XH4 add four units to the VS pull-down while HOLD is high, so the release snaps over. Once
-* the core runs, the PB unit XH7 adds I_B to the weak pull-up, because that pull-up shrinks as DRAIN
-* falls into regulation and would otherwise let a slowly decaying VS take HOLD back. VS must then rise
-* well above the trip point, far enough for five units to sink I_B, before HOLD returns.
-XH1 VSB VH WEAK WEAK sg13_hv_pmos w=0.5u l=50u ; shares XS1, tens of nA with VH gone
-XH2 VSB VS VSS VSS sg13_hv_nmos w=1u l=1u ; trips where it carries the weak pull-up current
-XH3 VSB VS HYST VSS sg13_hv_nmos w=4u l=1u ; hysteresis, four XH2 units
-XH4 HYST HOLD VSS VSS sg13_hv_nmos w=1u l=0.6u ; switches the hysteresis units
-XH7 VSB PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; PB unit, keeps HOLD released while the core runs
-XH5 HOLD VSB DRAIN DRAIN sg13_hv_pmos w=0.5u l=0.5u ; drives gates only
-XH6 HOLD VSB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; drives gates only
+* VS detector
+* The pull-up runs through the long diode XV1, so it stays near the same few nanoamps over corners and
+* drops by about half while VS is present. Only small devices are gated by VS on the side of VSB, and
+* the diode XV8 keeps the channel charge of the long input NMOS off VSB, because a VS edge would
+* otherwise pull VSB below ground and put more than 3.7 V across the devices on DRAIN.
+XV1 DRAIN VE VE DRAIN sg13_hv_pmos w=0.5u l=400u ; diode, sets the pull-up in strong inversion
+XV3 VSB VS VE DRAIN sg13_hv_pmos w=0.5u l=2u ; small, little coupling from VS
+XV8 VSB VSB VP VSS sg13_hv_nmos w=0.5u l=2u ; diode, takes the input channel charge off VSB
+XV4 VP VS VSS VSS sg13_hv_nmos w=1.5u l=70u ; trips near 0.6 V, where its Vgs moves little over corners
+XV5 VP VS VSH VSS sg13_hv_nmos w=0.5u l=70u ; hysteresis, a third of XV4
+XV7 VSH HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; switches the hysteresis
+XV6 VSB PB DRAIN DRAIN sg13_hv_pmos w=0.5u l=160u ; about I_B/320 while the core runs, holds VSB as DRAIN falls
+
+* VH detector
+* In standby VH must carry the pull-down of VHB through XW2 and two diodes, and XW1 from DRAIN, gated
+* by VH, takes VHB up once VH is about one volt under DRAIN. VHB cannot fall below the diode drops, so
+* the NOR reads it against VN1 rather than ground. Once HOLD falls, XW5 takes that stack off VHB and
+* XW11 decides instead, with its gate one diode under VH, so that the return level does not depend on
+* DRAIN. XW11 must stay weaker than the standby path at the VH where that let go, or the two would pass
+* HOLD back and forth while VH decays.
+XW1 VHB VH DRAIN DRAIN sg13_hv_pmos w=0.5u l=35u ; pull-up once VH has fallen
+XW5 VHB HOLD VX VSS sg13_hv_nmos w=0.5u l=0.6u ; standby path only while HOLD is high
+XW2 VX VH VN1 VSS sg13_hv_nmos w=0.5u l=2u ; small, little coupling from VH
+XW3 VN1 VN1 VN2 VSS sg13_hv_nmos w=0.5u l=3u ; diode
+XW4 VN2 VN2 VSS VSS sg13_hv_nmos w=0.5u l=3u ; diode
+XW14 VN1 HOLDB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; empties VN1 once HOLD falls, the diodes alone leave it near 1 V when cold
+XW6 VHB PB DRAIN DRAIN sg13_hv_pmos w=0.5u l=10u ; about I_B/20 while the core runs
+XW9 VH VH VG VSS sg13_hv_nmos w=0.5u l=10u ; diode, near its zero temperature coefficient at I_B/2
+XW10 VG NB VSS VSS sg13_hv_nmos w=2u l=8u ; half an NB unit, draws I_B/2 from VH only while the core runs
+XW13 VG VG VH VSS sg13_hv_nmos w=0.5u l=1u ; diode back into VH, VG floats while the core is off
+XW11 VHB VG VR VSS sg13_hv_nmos w=0.5u l=100u ; return comparator, weak against XW6
+XW12 VR NB VSS VSS sg13_hv_nmos w=2u l=4u ; NB unit, enables XW11 while the core runs
+
+* HOLD = VS present and VH present
+XL3 NOR1 VSB DRAIN DRAIN sg13_hv_pmos w=0.5u l=10u ; weak, VSB reaches only a diode under DRAIN until the core runs
+XL4 HOLD VHB NOR1 DRAIN sg13_hv_pmos w=0.5u l=10u ; weak, matches XL3
+XL5 HOLD VSB VSS VSS sg13_hv_nmos w=0.5u l=20u ; long, VSB rests a diode drop above ground
+XL6 HOLD VHB VN1 VSS sg13_hv_nmos w=0.5u l=0.6u ; reads VHB against the stack
+XL7 HOLDB HOLD DRAIN DRAIN sg13_hv_pmos w=0.5u l=0.5u ; drives gates only
+XL8 HOLDB HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; drives gates only
 
 * hold-off
-XM5 NB HOLD VSS VSS sg13_hv_nmos w=4u l=1u ; sinks any start-up current while VS is present
+XM5 NB HOLD VSS VSS sg13_hv_nmos w=4u l=1u ; sinks any start-up current while HOLD is high
 
 * static start-up
-* The weak pull-up runs only once VH has gone, so standby pays nothing for it. STX then rises and the
-* follower XS5 lifts NB until the core runs and its two NB units in XS3 take STX back to ground. At
-* DRAIN = 3.6 V the pull-up gives about 0.6 uA, below the 1 uA of XS3. The start-up feeds NB, not PB,
-* because the drain detector reads a live PB with a dead NB as a high drain and would raise FSEN early.
-* XS2 and XH1 sit in a well of their own on WEAK. With their well on DRAIN, a fast drain fall in
-* normal mode at VBAT = 3.6 V and VH = 3.0 V stopped the solver with "timestep too small".
-XS1 WEAK VH DRAIN DRAIN sg13_hv_pmos w=0.5u l=50u ; stacked pair, about 60 nA at DRAIN = 1.6 V, leaks little at VH = 3.0 V
-XS2 STX VH WEAK WEAK sg13_hv_pmos w=0.5u l=50u ; second of the stack
-XS3 STX NB VSS VSS sg13_hv_nmos w=2u l=4u m=2 ; two NB units, beat the pull-up at any DRAIN
-XS4 STX HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; keeps the start-up off while VS is present
+* With HOLD low, XS1 lifts STX and the follower XS5 lifts NB until the core runs and the four NB units
+* in XS3 take STX back to ground. XS1 gives about 1 uA at DRAIN = 3.6 V and 0.1 uA in regulation. The
+* start-up feeds NB, not PB, because the drain detector reads a live PB with a dead NB as a high drain
+* and would raise FSEN early.
+XS1 STX HOLD DRAIN DRAIN sg13_hv_pmos w=0.5u l=50u ; on whenever HOLD is low
+XS3 STX NB VSS VSS sg13_hv_nmos w=2u l=4u m=4 ; four NB units, beat XS1 at any DRAIN
+XS4 STX HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; keeps the start-up off while HOLD is high
 XS5 DRAIN STX NB VSS sg13_hv_nmos w=0.5u l=2u ; start-up follower into NB
-
-* start-up kick
-* KICK rests at DRAIN and only leakage restores it, so a kick keeps XM6 on until
-* the core runs and XM9 parks KICK. XM7 opens the path only once VH has gone,
-* because a normal-mode DRAIN edge also kicks and would lift NB past the hold-off.
-* The kick speeds up a fast loss, and the static start-up covers any slower one.
-* GATED floats while VH is present, and a normal-mode DRAIN fall pulled it to -1.7 V, 5.3 V under the
-* gate of XM7. XM21 holds it at ground until VH has gone.
-XC1 VS KICK cap_cmim w=8u l=8u ; about 0.1 pF
-XC2 VH KICK cap_cmim w=8u l=8u ; about 0.1 pF
-XC3 KICK VSS cap_cmim w=8u l=8u ; KICK lags a rising DRAIN
-XM6 NB KICK GATED DRAIN sg13_hv_pmos w=8u l=1u ; 16 times the keeper, so a small kick starts the core
-XM7 GATED VH DRAIN DRAIN sg13_hv_pmos w=2u l=12u ; series switch, long so that with VH = 3.0 V under DRAIN = 3.6 V it leaks a few nA into XM21
-XM21 GATED VH VSS VSS sg13_hv_nmos w=0.5u l=4u ; holds GATED at ground while VH is present, long to limit the overlap current with XM7
-XM8 KICK KICK DRAIN DRAIN sg13_hv_pmos w=1u l=2u ; keeper, conducts only below DRAIN - Vt
-XM9 KICK PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; unit, parks KICK at DRAIN once running
 
 * drain level detector
 * HIGH rises once DRAIN exceeds REF plus one Vsg, about 1.8 V. With FSEN high, XM12
@@ -66,7 +74,7 @@ XM12 DIODE FSEN VSS VSS sg13_hv_nmos w=2u l=1u ; hysteresis switch
 XM13 TAP PB DRAIN DRAIN sg13_hv_pmos w=4u l=8u ; about I_B/2, twice the sink below
 XM14 HIGH REF TAP DRAIN sg13_hv_pmos w=4u l=4u ; unit size for a Vsg that tracks PB
 XM15 HIGH NB VSS VSS sg13_hv_nmos w=1u l=8u ; about I_B/4
-XM16 HIGH HOLD VSS VSS sg13_hv_nmos w=2u l=1u ; clears FSEN while VS is present
+XM16 HIGH HOLD VSS VSS sg13_hv_nmos w=2u l=1u ; clears FSEN while both supplies are present
 
 * output buffer
 XM17 HIGHB HIGH DRAIN DRAIN sg13_hv_pmos w=1u l=0.5u ; small, HIGH is a weak node
@@ -78,12 +86,20 @@ XM20 FSEN HIGHB VSS VSS sg13_hv_nmos w=2u l=0.6u ; 0.1 pF load
 Cw_nb NB VSS 3f
 Cw_pb PB VSS 3f
 Cw_rs RS VSS 1f
-Cw_kick KICK VSS 2f
+Cw_ve VE VSS 2f
+Cw_vp VP VSS 1f
+Cw_vsh VSH VSS 1f
 Cw_vsb VSB VSS 2f
-Cw_hold HOLD VSS 3f
-Cw_weak WEAK VSS 1f
+Cw_vhb VHB VSS 2f
+Cw_vx VX VSS 1f
+Cw_vn1 VN1 VSS 1f
+Cw_vn2 VN2 VSS 1f
+Cw_vg VG VSS 2f
+Cw_vr VR VSS 1f
+Cw_nor1 NOR1 VSS 1f
+Cw_holdb HOLDB VSS 1f
+Cw_hold HOLD VSS 4f
 Cw_stx STX VSS 2f
-Cw_gated GATED VSS 1f
 Cw_ref REF VSS 2f
 Cw_diode DIODE VSS 1f
 Cw_tap TAP VSS 1f

@@ -1,5 +1,5 @@
 * driver: gate driver on VH with a well-switched pull-up and a handover pull-down
-.subckt driver A AB GATE FSEN VH VSS
+.subckt driver A AB GATE FSEN HOLD VH VSS
 
 * VMAX, the higher of VH and GATE
 * XMA is gated by GATE rather than by a VH-present signal, so that it can never pass charge

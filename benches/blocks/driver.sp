@@ -11,21 +11,21 @@ VAS as_src 0 PULSE(0 {vh} 200n 20n 20n 1u 100u)
 VABS abs_src 0 PULSE({vh} 0 200n 20n 20n 1u 100u)
 RAS as_src as 10k
 RABS abs_src abs 10k
-XSW as abs gsw 0 vhs 0 driver
+XSW as abs gsw 0 0 vhs 0 driver
 CSW gsw 0 10p
 
 * static leakage, A high
 VHH vhh 0 {vh}
 RAH vlog ah 10k
 RABH abh 0 10k
-XLH ah abh glh 0 vhh 0 driver
+XLH ah abh glh 0 0 vhh 0 driver
 CLH glh 0 10p
 
 * static leakage, A low
 VHL vhl 0 {vh}
 RAL al 0 10k
 RABL vlog abl 10k
-XLL al abl gll 0 vhl 0 driver
+XLL al abl gll 0 0 vhl 0 driver
 CLL gll 0 10p
 
 * Supply loss with A high. VIF measures the current from the driver into the VH net.
@@ -38,7 +38,7 @@ VABF abf_src 0 PWL(0 {vh} 1u {vh} 1.02u 0)
 RABF abf_src abf 10k
 VFF ff_src 0 PWL(0 0 20u 0 20.1u 1.6)
 RFF ff_src ff 10k
-XFS af abf gfs ff vhf 0 driver
+XFS af abf gfs ff 0 vhf 0 driver
 CFS gfs 0 10p
 
 * stand-in for the pump, clamped near 2 V once FSEN is high
@@ -54,7 +54,7 @@ RAG ag 0 10k
 RABG abg 0 10k
 VGG ggh 0 1.5
 VFG fg 0 1.6
-XGH ag abg ggh fg vhg 0 driver
+XGH ag abg ggh fg 0 vhg 0 driver
 
 .save v(vhs) v(gsw) i(VHH) i(VHL) v(vhf) v(gfs) i(VIF) i(VGG)
 .tran 1n 45u

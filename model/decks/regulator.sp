@@ -3,7 +3,7 @@
 
 * bias, supplies lost
 Vbias_drain bias_drain 0 1.6
-Xbias bias_drain 0 0 fsen nb pb 0 bias
+Xbias bias_drain 0 0 fsen hold nb pb 0 bias
 Cfsen fsen 0 0.1p
 Vrep replica 0 1.0
 XMrep replica nb 0 0 sg13_hv_nmos w=2u l=4u
@@ -23,7 +23,7 @@ Vunit_p_source unit_p_source 0 1.6
 XMunit_p 0 unit_p_gate unit_p_source unit_p_source sg13_hv_pmos w=4u l=4u
 
 .options method=gear reltol=1e-4 rshunt=1e12
-.nodeset v(nb)=0.7 v(xbias.hold)=0 v(xbias.kick)=1.6
+.nodeset v(nb)=0.7 v(hold)=0
 .save i(Vgate) i(Vdrain) i(Vrep) i(Vunit_n_drain) i(Vunit_p_source) v(xreg.vref) v(xreg.vref_diode)
 + v(xbias.rs)
 
