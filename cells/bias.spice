@@ -37,7 +37,7 @@ XW14 VN1 HOLDB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; empties VN1 once HOLD falls,
 XW6 VHB PB DRAIN DRAIN sg13_hv_pmos w=0.5u l=10u ; about I_B/20 while the core runs
 XW9 VH VH VG VSS sg13_hv_nmos w=0.5u l=10u ; diode, near its zero temperature coefficient at I_B/2
 XW10 VG NB VSS VSS sg13_hv_nmos w=2u l=8u ; half an NB unit, draws I_B/2 from VH only while the core runs
-XW13 VG VG VH VSS sg13_hv_nmos w=0.5u l=1u ; diode back into VH, VG floats while the core is off
+XW13 VG VG VH VSS sg13_hv_nmos w=0.5u l=10u ; diode back into VH, VG floats while the core is off
 XW11 VHB VG VR VSS sg13_hv_nmos w=0.5u l=100u ; return comparator, weak against XW6
 XW12 VR NB VSS VSS sg13_hv_nmos w=2u l=4u ; NB unit, enables XW11 while the core runs
 
@@ -53,12 +53,13 @@ XL8 HOLDB HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; drives gates only
 XM5 NB HOLD VSS VSS sg13_hv_nmos w=4u l=1u ; sinks any start-up current while HOLD is high
 
 * static start-up
-* With HOLD low, XS1 lifts STX and the follower XS5 lifts NB until the core runs and the four NB units
-* in XS3 take STX back to ground. XS1 gives about 1 uA at DRAIN = 3.6 V and 0.1 uA in regulation. The
-* start-up feeds NB, not PB, because the drain detector reads a live PB with a dead NB as a high drain
-* and would raise FSEN early.
-XS1 STX HOLD DRAIN DRAIN sg13_hv_pmos w=0.5u l=50u ; on whenever HOLD is low
-XS3 STX NB VSS VSS sg13_hv_nmos w=2u l=4u m=4 ; four NB units, beat XS1 at any DRAIN
+* With HOLD low, XS1 and XS2 lift STX and the follower XS5 lifts NB until the core runs and the four
+* NB units in XS3 take STX back to ground. XS2 gives about 1 uA at DRAIN = 3.6 V and 0.1 uA in
+* regulation. The start-up feeds NB, not PB, because the drain detector reads a live PB with a dead NB
+* as a high drain and would raise FSEN early.
+XS1 SU HOLD DRAIN DRAIN sg13_hv_pmos w=0.5u l=0.5u ; switch, small so that a HOLD edge couples little into STX
+XS2 STX VSS SU DRAIN sg13_hv_pmos w=0.5u l=50u ; sets the start-up current
+XS3 STX NB VSS VSS sg13_hv_nmos w=2u l=4u m=4 ; four NB units, beat XS2 at any DRAIN
 XS4 STX HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; keeps the start-up off while HOLD is high
 XS5 DRAIN STX NB VSS sg13_hv_nmos w=0.5u l=2u ; start-up follower into NB
 
@@ -100,6 +101,7 @@ Cw_nor1 NOR1 VSS 1f
 Cw_holdb HOLDB VSS 1f
 Cw_hold HOLD VSS 4f
 Cw_stx STX VSS 2f
+Cw_su SU VSS 1f
 Cw_ref REF VSS 2f
 Cw_diode DIODE VSS 1f
 Cw_tap TAP VSS 1f
