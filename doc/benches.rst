@@ -10,9 +10,9 @@ Supply loss (failsafe_low, failsafe_high)
 -----------------------------------------
 
 The run starts from the standby operating point: VS, VH and VBAT are at their levels at t = 0, with IN
-low or high, and ``.nodeset`` gives GATE, DRAIN, VCP, FSEN, NB and the start-up's KICK their standby
-levels. There is no power-up, so KICK is at rest as it is after a long standby, and the bench can fail
-the start-up. VS and VH then fall to 0 in 1 us at 5 us. In failsafe_low VBAT steps by 0.1 V at 60 us
+low or high, and ``.nodeset`` gives GATE, DRAIN, VCP, FSEN and NB their standby levels. There is no
+power-up, so the bias starts from rest as it does after a long standby, and the bench can fail the
+start-up. VS and VH then fall to 0 in 1 us at 5 us. In failsafe_low VBAT steps by 0.1 V at 60 us
 (up at typical and slow_cold, down at fast_hot) and the run ends at 75 us. failsafe_high ends at 60 us.
 The step limit is 1 ns and the waveforms are written on a 2 ns grid, from which
 ``benches/failsafe_post.py`` takes the figures. Times count from VS falling through 50% unless
@@ -80,8 +80,33 @@ and then high for 15 us, and takes the worse of the two static currents from the
 With IN low it is every supply (the VSS and PGND returns). With IN high the switch channel carries the
 load and shares PGND with the gate leakage, so it is the VSS return plus the VS and VH pin currents,
 which counts some current twice. A project row also runs it with VBAT at 3.6 V above VH at 3.0 V, where
-the PMOS gated by VH in the start-up see 0.6 V of drive. Both benches start from an operating point
+the PMOS gated by VH in the VH detector sees 0.6 V of drive. Both benches start from an operating point
 with ``.nodeset`` on the standby levels.
+
+Supply detectors (detect)
+-------------------------
+
+``detect`` runs the bias alone, four copies side by side, each loaded by the NB and PB units of the
+other blocks, 0.1 pF on FSEN and 20 fF on HOLD. DRAIN comes from a source through 10 ohm. In two copies
+VS, then VH, ramps from its corner level to 0 over 200 us from 10 us and back over 200 us from 220 us,
+with the other supply present and DRAIN at VBAT. The other two copies repeat that, but DRAIN moves to
+1.6 V between 212 us and 216 us, with the core running, as it would once the drain regulates. The ramps
+are slow against the detectors, which answer within a few microseconds on their nanoamp currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - vs_fall_v, vh_fall_v
+     - the supply where HOLD falls through DRAIN/2, DRAIN at VBAT
+   * - vs_rise_v, vh_rise_v
+     - the supply where HOLD rises through DRAIN/2, printed twice, first with DRAIN at VBAT and then
+       with DRAIN at 1.6 V
+
+The falls are only made from VBAT. A drain at 1.6 V with both supplies present and the core off does not
+occur, and the VS pull-up has almost no drive there. A HOLD edge that is not found ends the run with
+exit code 1. A run takes about 20 CPU seconds.
 
 Every whole-circuit bench sets ``rshunt=1e12``, 1 Tohm from every node to ground, which the standby
 operating point needs. That current returns to ground outside the VSS pin that the current

@@ -13,7 +13,8 @@ pull-up and a 10 um pull-down. Its last pre-driver and the pull-up's n-well run 
 switch at the higher of VH and GATE, and a PMOS gated by VH keeps the pull-up's gate at GATE once VH is
 gone, so GATE cannot drain into a dead VH. The switch is ten 30 um by 0.6 um hv NMOS units.
 
-In normal mode the bias is held off by an hv NMOS on VS, so NB sits at 0 V, PB at DRAIN and FSEN low.
+In normal mode the bias is held off by HOLD, which is high only while VS and VH are both present, so NB
+sits at 0 V, PB at DRAIN and FSEN low.
 Every mirror in the ring, pump and regulator is then cut, the ring's nodes are parked low, and the
 pump's stage drivers are stopped.
 
@@ -21,21 +22,46 @@ Failsafe
 --------
 
 The bias is a beta multiplier with eight NMOS units over about 220 kohm of rppd, for I_B of about
-0.47 uA at typical. Two start-up paths work into NB. A static one starts the core at any rate of supply
-loss: once VH has gone, a stacked pair of 50 um long PMOS gated by VH lifts a node STX with tens of nA
-(about 0.6 uA at DRAIN = 3.6 V), and STX drives a small follower from DRAIN into NB. When the core runs,
-two NB units pull STX back to ground. The falling VS and VH and a rising DRAIN also kick the core through
-0.1 pF capacitors into a node held by a leakage keeper, which speeds up a fast loss. A PMOS gated by VH
-sits in that kick path, so a drain edge in normal mode cannot start it.
+0.47 uA at typical. Its start-up is static and works whenever HOLD is low: a 50 um long PMOS gated by
+HOLD lifts a node STX (about 1 uA at DRAIN = 3.6 V, 0.1 uA in regulation), and STX drives a small
+follower from DRAIN into NB. When the core runs, four NB units pull STX back to ground. There is no
+capacitive kick, so no VS or VH edge can lift a node above DRAIN, and the start-up does not depend on
+how fast the supplies decay or how long the standby lasted.
 
-The hold-off is driven by a VS detector on DRAIN. Its input NMOS on VS works against the same kind of
-weak pull-up, so its output HOLD sits at DRAIN while VS is present and drops once VS falls below about one
-hv threshold. Four more input units, switched in by HOLD, give it hysteresis, so the release snaps over
-instead of letting go gradually. HOLD shunts NB, keeps STX low and clears FSEN. With VS and VH present
-neither weak pull-up conducts, so standby pays nothing for the static start-up. FSEN comes from a drain
-detector with hysteresis: it rises once DRAIN passes about 1.8 V and falls below about 1.1 V or when VS
-returns. FSEN also holds the driver's pull-down off, so a VH that decays slowly cannot hold GATE against
-I_CH.
+HOLD is the NOR of two detectors on DRAIN, so either supply missing starts the failsafe. The levels
+below are from the detect bench on the schematic bias at the three corners, falling with DRAIN at VBAT
+and returning with DRAIN at VBAT or regulated at 1.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector
+     - Falls below
+     - Returns above
+     - Hysteresis
+   * - VS
+     - 0.53 to 0.60 V
+     - 0.60 to 0.85 V
+     - a switched input unit, and I_B/320 once the core runs
+   * - VH
+     - 1.87 to 2.13 V
+     - 2.18 to 2.55 V
+     - a separate return comparator once the core runs
+
+The VS detector compares a 70 um long NMOS on VS, at a current density where its Vgs moves little over
+corners, with a pull-up of a few nA through a 400 um long PMOS diode and a small PMOS on VS. The pull-up
+halves while VS is present, and that is most of what the detectors add to standby (about 8 nA at fast
+and 27 C, in the standby bench). The VH detector makes VH carry its pull-down through an NMOS on VH and two diodes,
+against a PMOS from DRAIN gated by VH, which costs nothing while VH is present. That standby path lets go
+about one volt under DRAIN. Once the core runs, a second comparator decides the return, with its gate
+one diode under VH and a current of I_B/2 drawn from VH, so the return level holds at a regulated drain
+as well. Every device gated by VS or VH on the side of VSB and VHB is small, or sits behind a diode,
+because the channel charge of a long device on a falling supply pulled those nodes below ground.
+
+HOLD shunts NB, keeps STX low and clears FSEN, and the driver takes it as well. FSEN comes from a drain
+detector with hysteresis: it rises once DRAIN passes about 1.8 V and falls below about 1.1 V or when
+HOLD returns. FSEN also holds the driver's pull-down off, so a VH that decays slowly cannot hold GATE
+against I_CH.
 
 The ring has five stages starved by two NB and two PB units each, with a 60 fF cap_cmim per stage. It
 runs at 1.93 MHz at typical, 1.22 MHz at slow_cold and 3.03 MHz at fast_hot, with the drawn ring. A starved buffer and two
@@ -118,5 +144,5 @@ Changes from the plan
 * There is no I_CH boost until the regulator first conducts. The switch turns on within 14.3 us at
   slow_cold without it, in the clean-clone CI run named in the README.
 * The bias start is counted from VS falling through 90%, since the hold-off lets go above VS/2 when cold.
-* The bias has a static start-up path beside the kicks, and the VS hold-off is a detector with
-  hysteresis rather than an NMOS gated by VS.
+* The bias has a static start-up path and no kicks, and the hold-off needs both supplies, each through
+  a detector with hysteresis rather than an NMOS gated by the supply.
