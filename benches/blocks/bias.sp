@@ -63,15 +63,14 @@ XLnb_edge 0 nb_edge 0 0 sg13_hv_nmos w=2u l=4u m=24
 XLpb_edge drain_edge pb_edge drain_edge drain_edge sg13_hv_pmos w=4u l=4u m=12
 Cfsen_edge fsen_edge 0 0.1p
 
-* KICK, HIGH and the VS detector rest on leakage alone, so steer the operating point
-.nodeset v(xsb.kick)={vbat} v(xlow.kick)={vbat} v(xhigh.kick)=0.3 v(xon.kick)=0.3 v(xedge.kick)=0.3 v(xramp.kick)={vbat}
-+ v(xlow.high)=0 v(xhigh.high)=0 v(xsb.high)=0 v(xon.high)=0 v(xedge.high)=0 v(xramp.high)=0
-+ v(hold_sb)={vbat} v(xsb.weak)={vbat} v(xsb.vsb)=0 v(xsb.stx)=0
-+ v(hold_low)={vbat} v(xlow.weak)={vbat} v(xlow.vsb)=0 v(xlow.stx)=0
-+ v(hold_ramp)={vbat} v(xramp.weak)={vbat} v(xramp.vsb)=0 v(xramp.stx)=0
-+ v(hold_high)=0.3 v(xhigh.weak)=0.3 v(xhigh.vsb)=0 v(xhigh.stx)=0
-+ v(hold_on)=0.3 v(xon.weak)=0.3 v(xon.vsb)=0 v(xon.stx)=0
-+ v(hold_edge)=0.3 v(xedge.weak)=0.3 v(xedge.vsb)=0 v(xedge.stx)=0
+* HIGH and the detectors rest on leakage alone, so steer the operating point
+.nodeset v(xlow.high)=0 v(xhigh.high)=0 v(xsb.high)=0 v(xon.high)=0 v(xedge.high)=0 v(xramp.high)=0
++ v(hold_sb)={vbat} v(xsb.vsb)=0 v(xsb.vhb)=0 v(xsb.stx)=0
++ v(hold_low)={vbat} v(xlow.vsb)=0 v(xlow.vhb)=0 v(xlow.stx)=0
++ v(hold_ramp)={vbat} v(xramp.vsb)=0 v(xramp.vhb)=0 v(xramp.stx)=0
++ v(hold_high)=0.3 v(xhigh.vsb)=0 v(xhigh.vhb)=0 v(xhigh.stx)=0
++ v(hold_on)=0.3 v(xon.vsb)=0 v(xon.vhb)=0 v(xon.stx)=0
++ v(hold_edge)=0.3 v(xedge.vsb)=0 v(xedge.vhb)=0 v(xedge.stx)=0
 
 .save v(vs) v(drain_low) v(drain_high) v(fsen_low) v(fsen_high)
 .save i(Vdrain_low) i(Vdrain_high) i(Vrep_low) i(Vrep_high)

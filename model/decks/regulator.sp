@@ -23,7 +23,7 @@ Vunit_p_source unit_p_source 0 1.6
 XMunit_p 0 unit_p_gate unit_p_source unit_p_source sg13_hv_pmos w=4u l=4u
 
 .options method=gear reltol=1e-4 rshunt=1e12
-.nodeset v(nb)=0.7 v(hold)=0 v(xbias.kick)=1.6
+.nodeset v(nb)=0.7 v(hold)=0
 .save i(Vgate) i(Vdrain) i(Vrep) i(Vunit_n_drain) i(Vunit_p_source) v(xreg.vref) v(xreg.vref_diode)
 + v(xbias.rs)
 
