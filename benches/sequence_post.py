@@ -100,9 +100,18 @@ def sequence_figures(waves, lost):
                 raise wf.MeasureError("switch not on before VS returns")
             return (turn_on - loss) * 1e6
 
+        def held_from():
+            """The drain first below 1.9 V after the loss; the turn-on level lies above it."""
+            if np.interp(loss, t, drain) < DRAIN_HIGH:
+                return loss
+            start = wf.first_crossing(t, drain, DRAIN_HIGH, "fall", after=loss,
+                                      what=f"drain falling through {DRAIN_HIGH} V")
+            if start > back:
+                raise wf.MeasureError("drain not below 1.9 V before VS returns")
+            return start
+
         figures.add("t_on_us", on_time)
-        figures.add("vd_peak_v", lambda: wf.window(t, drain, loss + figures.need("t_on_us")[0] * 1e-6,
-                                                   back).max())
+        figures.add("vd_peak_v", lambda: wf.window(t, drain, held_from(), back).max())
     else:
         figures.add("t_settle_us", lambda: (wf.last_outside(t, drain, DRAIN_LOW, DRAIN_HIGH, loss, back)
                                             - loss) * 1e6)

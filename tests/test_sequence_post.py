@@ -60,6 +60,21 @@ def test_vs_loss_in_low_known_answer():
     assert result["i_static_na"] == pytest.approx(5.0, rel=1e-6)
 
 
+@pytest.mark.parametrize("bump", [0.0, 2.1])
+def test_vs_loss_peak_counts_from_the_drain_below_the_window_top(bump):
+    waves = vs_loss_waves(in_high=False)
+    time, drain = waves["time"], waves["v(drain)"]
+    # a 4 us fall through the turn-on level and 1.9 V, then a bump back over 1.9 V when asked
+    falling = (time > 17.5e-6) & (time < 21.5e-6)
+    drain[falling] = 3.3 - (3.3 - 1.6) * (time[falling] - 17.5e-6) / 4e-6
+    drain[(time > 17.5e-6) & (time < 17.6e-6)] = 3.3
+    if bump:
+        drain[(time > 30e-6) & (time < 30.1e-6)] = bump
+    figures = sp.figures_of("vs_loss", waves)
+    assert figures.errors == []
+    assert figures.values["vd_peak_v"] == pytest.approx(bump or 1.9, abs=2e-3)
+
+
 def test_vs_loss_in_high_fully_on():
     result = sp.figures_of("vs_loss", vs_loss_waves(in_high=True)).values
     assert result["t_on_us"] == 0
