@@ -41,22 +41,25 @@ and returning with DRAIN at VBAT or regulated at 1.6 V.
      - Hysteresis
    * - VS
      - 0.53 to 0.60 V
-     - 0.60 to 0.85 V
+     - 0.59 to 0.85 V
      - a switched input unit, and I_B/320 once the core runs
    * - VH
-     - 1.87 to 2.13 V
-     - 2.18 to 2.55 V
+     - 1.89 to 2.12 V
+     - 2.17 to 2.55 V
      - a separate return comparator once the core runs
 
 The VS detector compares a 70 um long NMOS on VS, at a current density where its Vgs moves little over
 corners, with a pull-up of a few nA through a 400 um long PMOS diode and a small PMOS on VS. The pull-up
 halves while VS is present, and that is most of what the detectors add to standby (about 8 nA at fast
-and 27 C, in the standby bench). The VH detector makes VH carry its pull-down through an NMOS on VH and two diodes,
-against a PMOS from DRAIN gated by VH, which costs nothing while VH is present. That standby path lets go
-about one volt under DRAIN. Once the core runs, a second comparator decides the return, with its gate
-one diode under VH and a current of I_B/2 drawn from VH, so the return level holds at a regulated drain
-as well. Every device gated by VS or VH on the side of VSB and VHB is small, or sits behind a diode,
-because the channel charge of a long device on a falling supply pulled those nodes below ground.
+and 27 C, in the standby bench). The VH detector makes VH carry its pull-down through an NMOS on VH and
+two diodes, against a PMOS from DRAIN gated by VH, which costs nothing while VH is present. That standby
+path lets go about one volt under DRAIN. Once the core runs, a second comparator decides the return,
+with its gate one diode under VH and a current of I_B/2 drawn from VH, so the return level holds at a
+regulated drain as well. The devices gated by VS or VH on the side of VSB and VHB are small, or sit
+behind a diode, because the channel charge of a long device on a falling supply pulled those nodes below
+ground. The exception is the VH pull-up XW1. On a 1 us VH rise at fast_hot with DRAIN at VBAT its
+channel charge still lifts VHB about 0.2 V above DRAIN, which puts 3.8 V across three devices, so that
+case is not yet within the device limit.
 
 HOLD shunts NB, keeps STX low and clears FSEN, and the driver takes it as well. FSEN comes from a drain
 detector with hysteresis: it rises once DRAIN passes about 1.8 V and falls below about 1.1 V or when

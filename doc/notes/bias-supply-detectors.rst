@@ -55,4 +55,20 @@ HOLD came back when DRAIN fell to 1.6 V
 Until the core runs, VSB reaches only VE, a diode under DRAIN, and the NOR with 1 um PMOS read that as
 low. When DRAIN moved to 1.6 V in the detect bench at typical, HOLD returned with VS at 0 V. The NOR's
 PMOS are now 10 um long, so VSB at VE reads as high. The NOR input on VSB is 20 um long, because VSB
-rests a diode drop (about 0.5 V) above ground, and a 4 um input leaked 10 nA in standby with VBAT at 3.6 V (DC, typical and fast at 27 C).
+rests a diode drop (about 0.5 V) above ground, and a 4 um input leaked 10 nA in standby with VBAT at 3.6
+V (DC, typical and fast at 27 C).
+
+VHB above DRAIN on a rising VH
+------------------------------
+
+In a scratch run of the whole circuit at fast_hot (VS present, IN low, VH falling at 5 us and rising
+from 0 to 3.6 V in 1 us at 9 us, DRAIN still at VBAT, extracted core), VHB rose 0.21 V above DRAIN while
+VH rose, and XW5, XW11 and XL6 saw 3.80 V from VHB to VSS. XW1 is in its linear region with VHB at
+DRAIN, and its gate ramp pushes about 0.16 uA of channel charge into VHB for the whole edge, more than
+XW1 conducts back at a few tens of millivolts. A 0.1 pF and a 0.3 pF capacitor on VHB cut the overshoot
+only to 197 mV and 174 mV, and the 0.1 pF one moved the VH detect level at slow_cold to 1.78 V, so both
+were taken out. A small switch on VH above a long current source with a static gate would avoid the
+charge. The source tried was a mirror of the VS pull-up diode, cut by HOLDB once HOLD falls. With a
+mirror ratio of about 33 it gave VH levels of 1.89 to 2.57 V at fast_hot and slow_cold, but at typical
+the detect bench started with HOLD low and never found a crossing, so that version was not kept. This
+case is still open.
