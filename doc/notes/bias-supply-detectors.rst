@@ -66,9 +66,11 @@ from 0 to 3.6 V in 1 us at 9 us, DRAIN still at VBAT, extracted core), VHB rose 
 VH rose, and XW5, XW11 and XL6 saw 3.80 V from VHB to VSS. XW1 is in its linear region with VHB at
 DRAIN, and its gate ramp pushes about 0.16 uA of channel charge into VHB for the whole edge, more than
 XW1 conducts back at a few tens of millivolts. A 0.1 pF and a 0.3 pF capacitor on VHB cut the overshoot
-only to 197 mV and 174 mV, and the 0.1 pF one moved the VH detect level at slow_cold to 1.78 V, so both
-were taken out. A small switch on VH above a long current source with a static gate would avoid the
-charge. The source tried was a mirror of the VS pull-up diode, cut by HOLDB once HOLD falls. With a
-mirror ratio of about 33 it gave VH levels of 1.89 to 2.57 V at fast_hot and slow_cold, but at typical
-the detect bench started with HOLD low and never found a crossing, so that version was not kept. This
-case is still open.
+only to 197 mV and 174 mV. The 0.1 pF one (XC1) also moved the VH detect level at slow_cold to 1.78 V.
+When it was taken out again, failsafe_low at slow_cold found no operating point ("timestep too small"),
+so it is back. That run also converged without XW13, or with a 200 um XV1, so the operating point at
+slow_cold is close to failing. A small switch on VH above a long current source with a static gate would
+avoid the charge. The source tried was a mirror of the VS pull-up diode, cut by HOLDB once HOLD falls.
+With a mirror ratio of about 33 it gave VH levels of 1.89 to 2.57 V at fast_hot and slow_cold, but at
+typical the detect bench started with HOLD low and never found a crossing, so that version was not kept.
+This case is still open.
