@@ -43,8 +43,8 @@ XW11 VHB VG VR VSS sg13_hv_nmos w=0.5u l=100u ; return comparator, weak against 
 XW12 VR NB VSS VSS sg13_hv_nmos w=2u l=4u ; NB unit, enables XW11 while the core runs
 
 * HOLD = VS present and VH present
-XL3 NOR1 VSB DRAIN DRAIN sg13_hv_pmos w=0.5u l=10u ; weak, VSB reaches only a diode under DRAIN until the core runs
-XL4 HOLD VHB NOR1 DRAIN sg13_hv_pmos w=0.5u l=10u ; weak, matches XL3
+XL3 NOR1 VSB DRAIN DRAIN sg13_hv_pmos w=0.5u l=5u ; weak, VSB reaches only a diode under DRAIN until the core runs
+XL4 HOLD VHB NOR1 DRAIN sg13_hv_pmos w=0.5u l=5u ; weak, matches XL3
 XL5 HOLD VSB VSS VSS sg13_hv_nmos w=0.5u l=20u ; long, VSB rests a diode drop above ground
 XL6 HOLD VHB VN1 VSS sg13_hv_nmos w=0.5u l=0.6u ; reads VHB against the stack
 XL7 HOLDB HOLD DRAIN DRAIN sg13_hv_pmos w=0.5u l=0.5u ; drives gates only
