@@ -40,12 +40,12 @@ and returning with DRAIN at VBAT or regulated at 1.6 V.
      - Returns above
      - Hysteresis
    * - VS
-     - 0.53 to 0.60 V
+     - 0.51 to 0.60 V
      - 0.59 to 0.85 V
      - a switched input unit, and I_B/320 once the core runs
    * - VH
-     - 1.78 to 2.10 V
-     - 2.27 to 2.64 V
+     - 1.79 to 2.10 V
+     - 2.26 to 2.63 V
      - a separate return comparator once the core runs
 
 The VS detector compares a 70 um long NMOS on VS, at a current density where its Vgs moves little over
@@ -61,7 +61,7 @@ ground. The exception is the VH pull-up XW1. On a 1 us VH rise at fast_hot with 
 channel charge still lifts VHB about 0.2 V above DRAIN, which puts 3.8 V across three devices, so that
 case is not yet within the device limit. A 0.1 pF capacitor on VHB (XC1) takes little of that off, but
 without it failsafe_low at slow_cold found no operating point. It also slows the standby detect level at
-slow_cold to 1.78 V, just under the 1.8 V that the VH detector must hold.
+slow_cold to 1.79 V, just under the 1.8 V that the VH detector must hold.
 
 HOLD shunts NB, keeps STX low and clears FSEN, and the driver takes it as well. FSEN comes from a drain
 detector with hysteresis: it rises once DRAIN passes about 1.8 V and falls below about 1.1 V or when

@@ -54,9 +54,14 @@ HOLD came back when DRAIN fell to 1.6 V
 
 Until the core runs, VSB reaches only VE, a diode under DRAIN, and the NOR with 1 um PMOS read that as
 low. When DRAIN moved to 1.6 V in the detect bench at typical, HOLD returned with VS at 0 V. The NOR's
-PMOS are now 10 um long, so VSB at VE reads as high. The NOR input on VSB is 20 um long, because VSB
+PMOS were made 10 um long, so VSB at VE reads as high. The NOR input on VSB is 20 um long, because VSB
 rests a diode drop (about 0.5 V) above ground, and a 4 um input leaked 10 nA in standby with VBAT at 3.6
 V (DC, typical and fast at 27 C).
+
+The 10 um pair then left its middle node NOR1 5.9 V from DRAIN when the switch pulled DRAIN down in
+switching (typical, VH = 3.6 V). With 2 um PMOS that was gone, but VS fell only at 0.41 V in the detect
+bench at fast_hot. The pair is now 5 um long, which gives 0.51 V there and 3.71 V at worst in switching,
+on XS2 as DRAIN falls.
 
 VHB above DRAIN on a rising VH
 ------------------------------
