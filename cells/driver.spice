@@ -25,22 +25,30 @@ XCN2 CUTB CUT VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; latch
 XLS CUTB FSEN VSS VSS sg13_hv_nmos w=2u l=0.6u ; sets the cut
 XLR CUT HOLD VSS VSS sg13_hv_nmos w=4u l=0.6u ; clears it once both supplies are back
 
+* The cuts act on CUTD, which falls only once CUT is nearly at ground. When both supplies came back
+* with IN high, a half-cleared CUT let the pull-up turn the switch on, DRAIN fell to 0.23 V, HOLD was
+* left at 0.7 V, too low to finish the clear, and the latch drifted back into the cut.
+XCI1 CUTI CUT VMAX VMAX sg13_hv_pmos w=0.5u l=4u ; weak, so CUTI rises only with CUT near ground
+XCI2 CUTI CUT VSS VSS sg13_hv_nmos w=2u l=0.6u ; strong, pulls CUTI low from about one threshold
+XCD1 CUTD CUTI VMAX VMAX sg13_hv_pmos w=1u l=0.5u ; drives the four cut gates
+XCD2 CUTD CUTI VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; drives the four cut gates
+
 * pull-down path
 * The series cuts sit on the output side. On the supply side the pre-driver's channel fell with ND
 * as the cut opened, and its gate pulled the floating A 60 mV below ground at fast_hot.
 XD1P NDS A VH VH sg13_hv_pmos w=2u l=0.5u ; taper about 4 to the pull-down
-XD0P ND CUT NDS VH sg13_hv_pmos w=4u l=0.5u ; series cut, twice XD1P
+XD0P ND CUTD NDS VH sg13_hv_pmos w=4u l=0.5u ; series cut, twice XD1P
 XD1N ND A VSS VSS sg13_hv_nmos w=1u l=0.6u ; taper about 4 to the pull-down
 XDC ND K VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; holds the pull-down off without VH
-XDF ND CUT VSS VSS sg13_hv_nmos w=1u l=0.6u ; holds it off in failsafe
+XDF ND CUTD VSS VSS sg13_hv_nmos w=1u l=0.6u ; holds it off in failsafe
 XPD GATE ND VSS VSS sg13_hv_nmos w=10u l=0.6u ng=2 ; 10 pF fall near 10 ns at every corner
 
 * pull-up path
 XU1P XS AB VH VH sg13_hv_pmos w=1u l=0.5u ; taper about 4 to the pre-driver
-XU0P X CUT XS VH sg13_hv_pmos w=2u l=0.5u ; series cut, twice XU1P
+XU0P X CUTD XS VH sg13_hv_pmos w=2u l=0.5u ; series cut, twice XU1P
 XU1N X AB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; taper about 4 to the pre-driver
 XUC X K VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; holds X low without VH
-XUF X CUT VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; holds X low in failsafe, so PG sits at VMAX
+XUF X CUTD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; holds X low in failsafe, so PG sits at VMAX
 
 * The last pre-driver runs from VMAX, so with VH absent the pull-up gate sits at GATE and
 * the pull-up cannot conduct from GATE into VH.
@@ -77,6 +85,8 @@ Cw_store STORE VSS 2f
 Cw_tap TAP VSS 1f
 Cw_cut CUT VSS 3f
 Cw_cutb CUTB VSS 2f
+Cw_cuti CUTI VSS 1f
+Cw_cutd CUTD VSS 3f
 Cw_nds NDS VSS 1f
 Cw_xs XS VSS 1f
 
