@@ -35,7 +35,7 @@ Xdut in vs vh drain pgnd vss towdrive
 * a 2 ns step limit is enough. A 10 ns limit stalled the solver at slow_cold while the gate charged.
 .nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
 + v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={vbat}
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .tran 5n {tstop} 0 2n
 .save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(xdut.fsen)
 .include build/device_save.inc

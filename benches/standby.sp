@@ -27,7 +27,7 @@ Xinbuf in in_buffer vs 0 sg13g2_buf_1
 
 Xdut in vs vh drain pgnd vss towdrive
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 * Many nodes are held only by leakage, so the operating point starts from the IN-low standby state and
 * rshunt puts 1 Tohm from every node to ground. That adds about 1 pA per volt and node, which returns to
 * ground outside the VSS pin that the current figures read.

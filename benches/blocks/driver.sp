@@ -2,7 +2,7 @@ driver block testbench
 .include cells/driver.spice
 .include cells/level_shifter.spice
 .include cells/switch.spice
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 
 * logic high level of the level shifter
 VLOG vlog 0 {vh}

@@ -20,7 +20,7 @@ Xinbuf in in_buffer vs 0 sg13g2_buf_1
 
 Xdut in vs vh drain pgnd vss towdrive
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .tran 5n 1.1m 0 2n
 .save v(vbat) v(drain) v(xdut.gate) v(xdut.fsen)
 

@@ -16,7 +16,7 @@ Cfsen fsen 0 0.1p
 Vrep replica 0 1.0
 XMrep replica nb 0 0 sg13_hv_nmos w=2u l=4u
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .nodeset v(nb)=0 v(fsen)=0 v(hold)={vbat} v(xbias.vsb)=0 v(xbias.vhb)=0 v(xbias.stx)=0
 .tran 2n 20u 0 2n
 .save v(vs) v(fsen) v(drain) i(Vrep)

@@ -19,7 +19,7 @@ Vgate gate_source 0 pwl(0 0 1u 1.0 5u 1.0 6u {vg})
 Rgate gate gate_source 1k
 Cgate gate 0 10p
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .tran 1n {tstop} 0 1n
 .save v(phi) v(drain) v(vcp) i(Vgate) i(Vdrain) i(Vrep)
 

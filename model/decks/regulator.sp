@@ -22,7 +22,7 @@ Vunit_p unit_p_gate 0 0.9
 Vunit_p_source unit_p_source 0 1.6
 XMunit_p 0 unit_p_gate unit_p_source unit_p_source sg13_hv_pmos w=4u l=4u
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .nodeset v(nb)=0.7 v(hold)=0
 .save i(Vgate) i(Vdrain) i(Vrep) i(Vunit_n_drain) i(Vunit_p_source) v(xreg.vref) v(xreg.vref_diode)
 + v(xbias.rs)

@@ -14,7 +14,7 @@ Vramp gate_load 0 pwl(0 0 3u 3.0)
 Xsw_load drain_load gate_load pgnd 0 switch
 Xreg_load drain_load 0 gate_load pgnd 0 regulator
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 
 .control
 set wr_singlescale
