@@ -34,7 +34,7 @@ Xdut in vs vh drain pgnd vss towdrive
 * Standby operating point, as in the failsafe benches. The figures are a delay and a settled level, so
 * a 2 ns step limit is enough. A 10 ns limit stalled the solver at slow_cold while the gate charged.
 .nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
-+ v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={vbat}
++ v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={vbat} v(xdut.pb)={vbat}
 .options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .tran 5n {tstop} 0 2n
 .save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(xdut.fsen)

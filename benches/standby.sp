@@ -32,7 +32,7 @@ Xdut in vs vh drain pgnd vss towdrive
 * rshunt puts 1 Tohm from every node to ground. That adds about 1 pA per volt and node, which returns to
 * ground outside the VSS pin that the current figures read.
 .nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
-+ v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={vbat}
++ v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={vbat} v(xdut.pb)={vbat}
 .tran 10n 30u 0 20n
 .save i(Vvss) i(Vpgnd) i(Vvs) i(Vvh) v(drain) v(xdut.gate)
 .include build/device_save.inc

@@ -30,7 +30,7 @@ Xdut in vs vh drain pgnd vss towdrive
 * rshunt puts 1 Tohm from every node to ground. That adds about 1 pA per volt and node, which returns to
 * ground outside the VSS pin that the current figures read.
 .nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
-+ v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={vbat}
++ v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={vbat} v(xdut.pb)={vbat}
 * The run goes on for 14 us after the off edge, so that the device check's last 10 us see the settled
 * off state. The pump's nodes recharge to VBAT from a few uV above it for about 4 us after that edge.
 .tran 0.5n 16u 0 1n

@@ -16,8 +16,8 @@ XM4 NB PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u ; unit, feeds the NB diode
 XV1 DRAIN VE VE DRAIN sg13_hv_pmos w=0.5u l=400u ; diode, sets the pull-up in strong inversion
 XV3 VSB VS VE DRAIN sg13_hv_pmos w=0.5u l=2u ; small, little coupling from VS
 XV8 VSB VSB VP VSS sg13_hv_nmos w=0.5u l=2u ; diode, takes the input channel charge off VSB
-XV4 VP VS VSS VSS sg13_hv_nmos w=1.5u l=70u ; trips near 0.6 V, where its Vgs moves little over corners
-XV5 VP VS VSH VSS sg13_hv_nmos w=0.5u l=70u ; hysteresis, a third of XV4
+XV4 VP VS VSS VSS sg13_hv_nmos w=0.3u l=15u ; trips near 0.6 V, where its Vgs moves little over corners; narrow, so a VS edge moves little channel charge
+XV5 VP VS VSH VSS sg13_hv_nmos w=0.3u l=45u ; hysteresis, a third of XV4
 XV7 VSH HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; switches the hysteresis
 XV6 VSB PB DRAIN DRAIN sg13_hv_pmos w=0.5u l=160u ; about I_B/320 while the core runs, holds VSB as DRAIN falls
 
