@@ -31,8 +31,10 @@ XMrep replica xdut.nb 0 0 sg13_hv_nmos w=2u l=4u
 * puts 1 Tohm from every node to ground, which returns outside the VSS pin that the figures read.
 .param gate_standby = {in_before * vh}
 .param drain_standby = {in_before > 0.5 ? 0.3 : vbat}
-.nodeset v(xdut.gate)={gate_standby} v(drain)={drain_standby} v(xdut.vcp)={drain_standby}
-+ v(xdut.fsen)=0 v(xdut.nb)=0 v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={drain_standby} v(xdut.pb)={drain_standby}
+* HOLD, PB and the driver's failsafe latch are held at their standby levels while the operating
+* point is solved (.ic without uic), because the solver lost its way among their leakage-held states.
+.nodeset v(xdut.gate)={gate_standby} v(drain)={drain_standby} v(xdut.vcp)={drain_standby} v(xdut.fsen)=0 v(xdut.nb)=0
+.ic v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={drain_standby} v(xdut.pb)={drain_standby}
 .options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .tran {2 * step_limit} {tstop} 0 {step_limit}
 .save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(in) v(xdut.vcp) v(xdut.phi) v(xdut.fsen) v(xdut.nb)

@@ -33,8 +33,10 @@ Xinbuf in in_buffer vs 0 sg13g2_buf_1
 Xdut in vs vh drain pgnd vss towdrive
 
 * IN-high standby operating point: switch on from VH, drain near 0.3 V
+* HOLD, PB and the driver's failsafe latch are held at their standby levels while the operating
+* point is solved (.ic without uic), because the solver lost its way among their leakage-held states.
 .nodeset v(xdut.gate)={vh} v(drain)=0.3 v(xdut.vcp)=0.3 v(xdut.fsen)=0 v(xdut.nb)=0
-+ v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)=0.3 v(xdut.pb)=0.3
+.ic v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)=0.3 v(xdut.pb)=0.3
 .options method=gear reltol=1e-4 rshunt=1e12 itl1=500
 .tran 5n {tstop} 0 {step_limit}
 .save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(xdut.fsen)

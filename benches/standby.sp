@@ -31,8 +31,10 @@ Xdut in vs vh drain pgnd vss towdrive
 * Many nodes are held only by leakage, so the operating point starts from the IN-low standby state and
 * rshunt puts 1 Tohm from every node to ground. That adds about 1 pA per volt and node, which returns to
 * ground outside the VSS pin that the current figures read.
+* HOLD, PB and the driver's failsafe latch are held at their standby levels while the operating
+* point is solved (.ic without uic), because the solver lost its way among their leakage-held states.
 .nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
-+ v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={vbat} v(xdut.pb)={vbat}
+.ic v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={vbat} v(xdut.pb)={vbat}
 .tran 10n 30u 0 20n
 .save i(Vvss) i(Vpgnd) i(Vvs) i(Vvh) v(drain) v(xdut.gate)
 .include build/device_save.inc

@@ -29,8 +29,10 @@ Xdut in vs vh drain pgnd vss towdrive
 * Many nodes are held only by leakage, so the operating point starts from the IN-low standby state and
 * rshunt puts 1 Tohm from every node to ground. That adds about 1 pA per volt and node, which returns to
 * ground outside the VSS pin that the current figures read.
+* HOLD, PB and the driver's failsafe latch are held at their standby levels while the operating
+* point is solved (.ic without uic), because the solver lost its way among their leakage-held states.
 .nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
-+ v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={vbat} v(xdut.pb)={vbat}
+.ic v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={vbat} v(xdut.pb)={vbat}
 * The run goes on for 14 us after the off edge, so that the device check's last 10 us see the settled
 * off state. The pump's nodes recharge to VBAT from a few uV above it for about 4 us after that edge.
 .tran 0.5n 16u 0 1n

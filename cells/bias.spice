@@ -47,6 +47,9 @@ XL3 NOR1 VSB DRAIN DRAIN sg13_hv_pmos w=0.5u l=5u ; weak, VSB reaches only a dio
 XL4 HOLD VHB NOR1 DRAIN sg13_hv_pmos w=0.5u l=5u ; weak, matches XL3
 XL5 HOLD VSB VSS VSS sg13_hv_nmos w=0.5u l=20u ; long, VSB rests a diode drop above ground
 XL6 HOLD VHB VN1 VSS sg13_hv_nmos w=0.5u l=0.6u ; reads VHB against the stack
+* HOLD's weak pull-ups lag a fast normal-mode DRAIN rise, so the start-up switch XS1 opened
+* for a moment and its long source pulled STX 0.45 V below ground. The capacitor takes HOLD along.
+XC2 HOLD DRAIN cap_cmim w=10u l=10u ; 0.15 pF, about four times the rest of HOLD
 XL7 HOLDB HOLD DRAIN DRAIN sg13_hv_pmos w=0.5u l=0.5u ; drives gates only
 XL8 HOLDB HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; drives gates only
 
@@ -77,6 +80,7 @@ XM13 TAP PB DRAIN DRAIN sg13_hv_pmos w=4u l=8u ; about I_B/2, twice the sink bel
 XM14 HIGH REF TAP DRAIN sg13_hv_pmos w=4u l=4u ; unit size for a Vsg that tracks PB
 XM15 HIGH NB VSS VSS sg13_hv_nmos w=1u l=8u ; about I_B/4
 XM16 HIGH HOLD VSS VSS sg13_hv_nmos w=2u l=1u ; clears FSEN while both supplies are present
+XC3 HIGH VSS cap_cmim w=6u l=6u ; 50 fF, holds the weak HIGH against the channel charge of XM15 and XM16
 
 * output buffer
 XM17 HIGHB HIGH DRAIN DRAIN sg13_hv_pmos w=1u l=0.5u ; small, HIGH is a weak node

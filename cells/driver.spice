@@ -30,8 +30,8 @@ XLR CUT HOLD VSS VSS sg13_hv_nmos w=4u l=0.6u ; clears it once both supplies are
 * left at 0.7 V, too low to finish the clear, and the latch drifted back into the cut.
 XCI1 CUTI CUT VMAX VMAX sg13_hv_pmos w=0.5u l=4u ; weak, so CUTI rises only with CUT near ground
 XCI2 CUTI CUT VSS VSS sg13_hv_nmos w=2u l=0.6u ; strong, pulls CUTI low from about one threshold
-XCD1 CUTD CUTI VMAX VMAX sg13_hv_pmos w=1u l=0.5u ; drives the four cut gates
-XCD2 CUTD CUTI VSS VSS sg13_hv_nmos w=0.5u l=0.6u ; drives the four cut gates
+XCD1 CUTD CUTI VMAX VMAX sg13_hv_pmos w=2u l=0.5u ; holds the four cut gates against their channels' charge
+XCD2 CUTD CUTI VSS VSS sg13_hv_nmos w=2u l=0.6u ; holds the four cut gates against their channels' charge
 
 * pull-down path
 * The series cuts sit on the output side. On the supply side the pre-driver's channel fell with ND
