@@ -4,6 +4,42 @@ Circuit
 This is the whole circuit on transistors, with the ring, pump and regulator drawn. Figures here come from
 the clean-clone CI run named in the README, unless said otherwise.
 
+Modes
+-----
+
+The switch follows IN only while both logic supplies are present. Losing either one, at any rate, or
+either hanging below its detect level, is failsafe, and the drain-fed section then turns the switch on
+whatever IN says.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VS
+     - VH
+     - Mode
+     - Switch
+   * - present
+     - present
+     - normal
+     - follows IN
+   * - absent or low
+     - present
+     - failsafe
+     - with IN low before, turned on by the drain-fed section and regulated at 1.3 to 1.9 V; with IN
+       high before, held fully on from VH by the level shifter's latch, since the drain then sits near
+       0.3 V and the drain-fed section has no supply
+   * - present
+     - absent or low
+     - failsafe
+     - on, drain regulated at 1.3 to 1.9 V
+   * - absent or low
+     - absent or low
+     - failsafe
+     - on, drain regulated at 1.3 to 1.9 V
+
+When both supplies are back, in either order, HOLD rises, FSEN falls and the driver follows IN again.
+The vs_loss and vh_loss benches measure the return from the returning supply's range minimum.
+
 Normal mode
 -----------
 
@@ -69,12 +105,16 @@ HOLD returns.
 
 The driver keeps a copy of FSEN on VMAX, a latch whose output CUT is set by FSEN and cleared by HOLD.
 Both inputs sit at DRAIN level, which is only 1.3 V in regulation, so the latch has 4 um long pull-ups
-and wide input NMOS. CUT opens a series PMOS in each pre-driver and pulls the pre-driver outputs low, so
+and wide input NMOS. CUT drives the cuts through a buffer, CUTD, whose first inverter has a strong NMOS,
+so the cuts let go only once CUT is within about a threshold of ground. CUTD opens a series PMOS in each
+pre-driver and pulls the pre-driver outputs low, so
 the pull-down's gate sits at ground and the pull-up's gate at VMAX. Neither path can then act on GATE,
 whatever VH does between 0 and 3.6 V, and the latch draws no static current. With the switch on in
 normal mode HOLD is near 0.3 V, too low to clear anything, and the latch keeps its cleared state by
 itself. When both supplies return, HOLD clears CUT before FSEN falls, and the driver follows A and AB
-again within about 50 ns in the driver block bench.
+again. Without the buffer a half-cleared CUT let the pull-up turn the switch on, DRAIN fell to 0.23 V
+and took HOLD's supply with it, and the latch drifted back into the cut with about 1 uA from VH
+(vh_loss at typical, extracted core). With it the same run reads 25 nA once VH is back.
 
 The ring has five stages starved by two NB and two PB units each, with a 60 fF cap_cmim per stage. It
 runs at 1.93 MHz at typical, 1.22 MHz at slow_cold and 3.03 MHz at fast_hot, with the drawn ring. A starved buffer and two
@@ -86,8 +126,9 @@ limiter that compares VCP with GATE through a PMOS, so VCP stays about a thresho
 VCP and the pump's inner nodes at or below DRAIN while DRAIN is still high, and at about 2.3 V in
 regulation. I_CH is two unit currents mirrored from a PMOS diode at VCP (fed by one NB unit) into GATE
 through a blocking PMOS whose gate and n-well sit at the higher of VCP and GATE. The blocking gate is
-pulled low by FSEN and held up by two long PMOS, one on DRAIN (on with IN high) and one on GATE (on with
-IN low).
+pulled low by FSEN and held up by two 2 um long PMOS, one on DRAIN (on with IN high) and one on GATE (on
+with IN low). Two NMOS gate capacitors of about 20 fF each hold the well node VHI, which otherwise
+floats once GATE passes VCP less a threshold and was coupled up to 3.69 V by a rising GATE at fast_hot.
 
 The regulator steers four NB units between two 40 um by 1 um hv NMOS with about 10 kohm of degeneration.
 One side compares half of DRAIN, from an rppd divider with a bypass, with a reference made of a diode
@@ -96,12 +137,10 @@ GATE to PGND, drawn as two 60 um halves because one MIM device may not exceed 56
 (``doc/model.rst``) puts the loop's unity-gain frequency at 0.18 of the ring frequency at slow_cold, where
 the ring is slowest, and C_COMP was raised from 8 pF to get it below the plan's fifth.
 
-The whole circuit holds 169 MOS devices of its own (two of them shorted dummies beside the regulator's
-pair), and the failsafe benches add four in the kit's input buffer. That is above the 150 that the plan
-set to keep a 75 us run near three CPU minutes. The static start-up and the VS detector added twelve,
-splitting the regulator's pair into units for matching added eight, XM21, which holds the kick path's
-middle node while VH is present, added one, and the driver's failsafe latch and cuts added nine. The
-README gives the CPU time that one run now takes.
+The whole circuit holds 188 MOS devices of its own (two of them shorted dummies beside the regulator's
+pair, and three used as gate capacitors in the pump), and the failsafe benches add four in the kit's
+input buffer. The plan no longer caps the count. It budgets CI's CPU time instead, and the README gives
+the CPU time that one run takes.
 
 Drawn core
 ----------
@@ -141,9 +180,10 @@ row from its block bench. The bias, driver, level shifter and switch are not dra
 Known limits
 ------------
 
-With VS lost and VH still present the switch keeps the state that IN last set, so with IN low it stays
-off. The failsafe acts only once both supplies are gone, as the specification asks. A mode for the
-loss of VS alone is later work.
+A VS loss with IN high leaves the switch on from VH rather than regulated, as the mode table says. The
+per-device voltage rows are not all met yet, mostly at fast_hot where VBAT and VH sit at 3.6 V, and
+signoff/pending lists each one with its figure. The VH detector's PMOS gated by VH leaks about 150 nA
+with VBAT at 3.6 V over VH at 3.0 V, which is also listed there.
 
 Changes from the plan
 ---------------------
