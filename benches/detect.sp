@@ -85,6 +85,18 @@ echo "vh_rise_v = $&level_rise_vh"
 echo "DRAIN at the regulated returns: $&drain_rise_vs_reg V and $&drain_rise_vh_reg V"
 echo "vs_rise_v = $&level_rise_vs_reg"
 echo "vh_rise_v = $&level_rise_vh_reg"
+
+* hysteresis, from the lower of the two returns
+let vs_hysteresis = level_rise_vs - level_fall_vs
+if level_rise_vs_reg < level_rise_vs
+  let vs_hysteresis = level_rise_vs_reg - level_fall_vs
+end
+let vh_hysteresis = level_rise_vh - level_fall_vh
+if level_rise_vh_reg < level_rise_vh
+  let vh_hysteresis = level_rise_vh_reg - level_fall_vh
+end
+echo "vs_hysteresis_v = $&vs_hysteresis"
+echo "vh_hysteresis_v = $&vh_hysteresis"
 quit 0
 .endc
 .end

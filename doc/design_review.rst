@@ -158,3 +158,50 @@ listed after these.
        netlists at every corner. The model is not built yet.
      - Every locked failsafe row and the ``slow_loss`` rows, on the extracted core. The model's row
        ``model_agreement`` stays in signoff/pending.
+   * - R16
+     - serious
+     - VS alone lost with VH present and IN low. VSB floated, because its only pull-up worked once VH
+       had gone, so HOLD stayed high, the failsafe never started and the drain stayed at VBAT.
+     - A VS detector on DRAIN whose pull-up works whatever VH does, with its own hysteresis, and HOLD as
+       the NOR of the VS and VH detectors.
+     - The ``vs_loss`` bench with IN low and IN high before, at every corner, and the ``detect`` bench
+       for the VS levels (rows ``detect_vs_fall`` and ``detect_vs_rise``).
+   * - R17
+     - serious
+     - VH alone lost with VS present and IN high. GATE fell to 0 and the drain rose to VBAT while the
+       logic commanded the switch on.
+     - A VH detector on DRAIN, so the hold-off needs VH present as well as VS.
+     - The ``vh_loss`` bench at every corner, and the ``detect`` bench for the VH levels.
+   * - R18
+     - serious
+     - VH back before VS after a full loss. The pre-driver on VH overpowered the NMOS gated by FSEN, the
+       pull-down took GATE to 0, and 347 uA flowed from VH.
+     - The driver yields by switching. A latch on VMAX, set by FSEN and cleared by HOLD, cuts both
+       pre-driver paths with series switches and holds their outputs, through a buffer that lets go
+       only once the latch is cleared.
+     - ``vs_loss_vh_current`` (at most 1 uA), the planted fault ``driver_cut_on_fsen`` that it
+       catches, and the ``sequence2`` record deck for both orders of return after a full loss.
+   * - R19
+     - serious
+     - VS and VH decaying with a 300 us time constant, IN high. The pull-up held GATE at the decaying VH,
+       because FSEN acted only on the pull-down, and the drain stayed above 1.9 V for over 200 us.
+     - The same latch cuts the pull-up path too.
+     - The ``slow_loss_high`` bench at every corner (rows ``slow_loss_high_above``, at most 40 us above
+       1.9 V, and the settled drain).
+   * - R20
+     - serious
+     - A VH edge lifted the kick node to 3.90 V and WEAK to 4.41 V at fast_hot, and the per-device check
+       read up to 4.51 V, gating nothing.
+     - The kick network and WEAK are gone, and the start-up is static on HOLD. The per-device figures
+       gate every whole-circuit bench: at most 3.7 V in the run, at most 3.6 V over its last 10 us, and
+       no n-well below -0.3 V. The pump's BG pull-ups are shorter and its well node VHI is held by gate
+       capacitors.
+     - The device rows of every whole-circuit bench at every corner. Those still missed are listed in
+       signoff/pending with their figures.
+   * - R21
+     - moderate
+     - CI took 1660 to 1996 s and about 2.6 CPU-hours before three new benches were added.
+     - The failsafe and sequence benches run on a 2 ns step limit, the model's own rows and its planted
+       fault run on a blocks-only model bench, and the slow decays' rows are included first so that
+       their long runs start first.
+     - The clean-clone .ci/run, at most 1800 s and 3 CPU-hours (the README gives the figures).
