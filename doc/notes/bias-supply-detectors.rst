@@ -79,3 +79,7 @@ avoid the charge. The source tried was a mirror of the VS pull-up diode, cut by 
 With a mirror ratio of about 33 it gave VH levels of 1.89 to 2.57 V at fast_hot and slow_cold, but at
 typical the detect bench started with HOLD low and never found a crossing, so that version was not kept.
 This case is still open.
+
+Once the benches held HOLD, PB and the driver's latch with ``.ic`` while the operating point is solved
+(see the note on the operating point), failsafe_low at slow_cold found its operating point without
+XC1, and XC1 was taken out. The VH detect level at slow_cold then reads 1.87 V in the detect bench.
