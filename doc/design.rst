@@ -84,20 +84,21 @@ and returning with DRAIN at VBAT or regulated at 1.6 V.
      - 2.26 to 2.63 V
      - a separate return comparator once the core runs
 
-The VS detector compares a 70 um long NMOS on VS, at a current density where its Vgs moves little over
-corners, with a pull-up of a few nA through a 400 um long PMOS diode and a small PMOS on VS. The pull-up
-halves while VS is present, and that is most of what the detectors add to standby (about 8 nA at fast
-and 27 C, in the standby bench). The VH detector makes VH carry its pull-down through an NMOS on VH and
-two diodes, against a PMOS from DRAIN gated by VH, which costs nothing while VH is present. That standby
-path lets go about one volt under DRAIN. Once the core runs, a second comparator decides the return,
-with its gate one diode under VH and a current of I_B/2 drawn from VH, so the return level holds at a
-regulated drain as well. The devices gated by VS or VH on the side of VSB and VHB are small, or sit
-behind a diode, because the channel charge of a long device on a falling supply pulled those nodes below
-ground. The exception is the VH pull-up XW1. On a 1 us VH rise at fast_hot with DRAIN at VBAT its
-channel charge still lifts VHB about 0.2 V above DRAIN, which puts 3.8 V across three devices, so that
-case is not yet within the device limit. A 0.1 pF capacitor on VHB (XC1) takes little of that off, but
-without it failsafe_low at slow_cold found no operating point. It also slows the standby detect level at
-slow_cold to 1.79 V, just under the 1.8 V that the VH detector must hold.
+The VS detector compares a narrow 15 um long NMOS on VS, at a current density where its Vgs moves
+little over corners, with a pull-up of a few nA through a 400 um long PMOS diode and a small PMOS on VS.
+The input NMOS was 70 um long at first, and as VS came back its channel charge lifted the floating node
+VP to 7.5 V in vs_loss at typical. The pull-up halves while VS is present, and that is most of what the
+detectors add to standby (about 8 nA at fast and 27 C, in the standby bench). The VH detector makes VH
+carry its pull-down through an NMOS on VH and two diodes, against a PMOS from DRAIN gated by VH, which
+costs nothing while VH is present. That standby path lets go about one volt under DRAIN. Once the core
+runs, a second comparator decides the return, with its gate one diode under VH and a current of I_B/2
+drawn from VH, so the return level holds at a regulated drain as well. The devices gated by VS or VH on
+the side of VSB and VHB are small, or sit behind a diode, because the channel charge of a long device on
+a falling supply pulled those nodes below ground. The exception is the VH pull-up XW1, whose channel
+charge still moves VHB past its rails on fast VH edges at fast_hot, and whose subthreshold current with
+VBAT at 3.6 V over VH at 3.0 V is about 150 nA. A 0.15 pF capacitor from HOLD to DRAIN takes HOLD along
+with fast normal-mode DRAIN edges, because its weak pull-ups lagged a DRAIN rise and the start-up
+switch opened for a moment, and a 50 fF capacitor holds the weak drain-detector node HIGH.
 
 HOLD shunts NB, keeps STX low and clears FSEN, and the driver takes it as well. FSEN comes from a drain
 detector with hysteresis: it rises once DRAIN passes about 1.8 V and falls below about 1.1 V or when
