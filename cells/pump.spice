@@ -15,12 +15,14 @@ XMQ4 STOP LIMB DRAIN DRAIN sg13_hv_pmos w=1u l=0.5u  ; minimum inverter, drives 
 XMQ5 STOP LIMB VSS VSS sg13_hv_nmos w=0.5u l=0.6u  ; half the PMOS
 
 * stage drivers, NOR of phase and STOP
-XMD1A D1A PHI DRAIN DRAIN sg13_hv_pmos w=8u l=0.5u  ; series pair, 2 pF bottom plate in about 20 ns
-XMD1B D1 STOP D1A DRAIN sg13_hv_pmos w=8u l=0.5u  ; as XMD1A
+* STOP sits on the DRAIN side of each series pair. With the phase there instead, the middle node was
+* left at DRAIN whenever STOP cut the pair, and it lagged a falling DRAIN, so XMD2B saw 3.77 V at fast_hot.
+XMD1A D1A STOP DRAIN DRAIN sg13_hv_pmos w=8u l=0.5u  ; series pair, 2 pF bottom plate in about 20 ns
+XMD1B D1 PHI D1A DRAIN sg13_hv_pmos w=8u l=0.5u  ; as XMD1A
 XMD1C D1 PHI VSS VSS sg13_hv_nmos w=3u l=0.6u  ; pulls 2 pF down in about 10 ns, L 0.6 for a 3.6 V gate
 XMD1D D1 STOP VSS VSS sg13_hv_nmos w=3u l=0.6u  ; as XMD1C
-XMD2A D2A PHIB DRAIN DRAIN sg13_hv_pmos w=8u l=0.5u  ; as stage 1
-XMD2B D2 STOP D2A DRAIN sg13_hv_pmos w=8u l=0.5u  ; as XMD1A
+XMD2A D2A STOP DRAIN DRAIN sg13_hv_pmos w=8u l=0.5u  ; as stage 1
+XMD2B D2 PHIB D2A DRAIN sg13_hv_pmos w=8u l=0.5u  ; as XMD1A
 XMD2C D2 PHIB VSS VSS sg13_hv_nmos w=3u l=0.6u  ; as XMD1C
 XMD2D D2 STOP VSS VSS sg13_hv_nmos w=3u l=0.6u  ; as XMD1C
 

@@ -420,8 +420,8 @@ def draw_pump(devices_path):
     x = tap("p_drain", "ntap", x + 0.4, "DRAIN")
     x = device("p_drain", "hold_p", x, ("DRAIN", "FSEN", "LIM"))
     x = min(-6.4, gap - x) - gap
-    for left, right in ((("D1", "STOP", "D1A"), ("D2", "STOP", "D2A")),
-                        (("D1A", "PHI", "DRAIN"), ("D2A", "PHIB", "DRAIN"))):
+    for left, right in ((("D1", "PHI", "D1A"), ("D2", "PHIB", "D2A")),
+                        (("D1A", "STOP", "DRAIN"), ("D2A", "STOP", "DRAIN"))):
         x -= 1.18
         device("p_drain", "driver_p", x, left)
         device("p_drain", "driver_p", x, right, mirrored=True)

@@ -22,3 +22,10 @@ GATE coupling. The switching run at fast_hot then read 3.655 V at worst on XMBN,
 failsafe_low run at typical kept its figures (turn-on 14.32 us, drain 1.559 to 1.575 V) with
 11.79 uA from the drain instead of 11.34 uA, the extra current being the short pull-ups working
 against XMBN in failsafe.
+
+The stage drivers had a related fault. Each is a NOR with two PMOS in series, the phase on the DRAIN
+side and STOP next to the output. Whenever STOP cut the pair the middle node was left at DRAIN, and at
+the start of a loss at fast_hot it lagged the falling DRAIN while the output was held at ground, so
+XMD2B saw 3.77 V (failsafe_low, fast_hot, extracted core). STOP now sits on the DRAIN side and the
+phase next to the output, which gives the same NOR. The same run then read 3.654 V at worst, on the
+STOP inverter, with every row met, and the drawn pump stays DRC and LVS clean.
