@@ -23,8 +23,9 @@ def rows_of(config, seen=None):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{config}: {error}") from error
     rows = []
-    if "include" in data:
-        rows += rows_of(Path(data["include"]))
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        rows += rows_of(Path(path))
     rows += data.get("spec", [])
     return rows
 

@@ -59,3 +59,20 @@ def test_typical_is_the_worst_of_its_settings(tmp_path):
     text, _ = spec_table.table([MAX_ROW], spec_table.read_values([path]))
     assert "- 14 mV" in text
     assert "99 mV (typical sample 1)" in text
+
+
+@pytest.mark.parametrize("listed", [True, False])
+def test_rows_follow_the_includes_in_order(tmp_path, listed):
+    (tmp_path / "first.toml").write_text('[[spec]]\nname = "a"\nfigure = "x.a"\nmax = 1\n')
+    (tmp_path / "second.toml").write_text('[[spec]]\nname = "b"\nfigure = "x.b"\nmax = 1\n')
+    include = f'["{tmp_path / "first.toml"}", "{tmp_path / "second.toml"}"]' if listed \
+        else f'"{tmp_path / "second.toml"}"'
+    (tmp_path / "top.toml").write_text(f'include = {include}\n[[spec]]\nname = "c"\nfigure = "x.c"\nmax = 1\n')
+    names = [row["name"] for row in spec_table.rows_of(tmp_path / "top.toml")]
+    assert names == (["a", "b", "c"] if listed else ["b", "c"])
+
+
+def test_unreadable_include_fails(tmp_path):
+    (tmp_path / "top.toml").write_text(f'include = ["{tmp_path / "absent.toml"}"]\n')
+    with pytest.raises(spec_table.TableError):
+        spec_table.rows_of(tmp_path / "top.toml")
