@@ -10,8 +10,10 @@ in a well on WEAK, the one that CI signed off.
 Start-up without the kick capacitors
 ------------------------------------
 
-``make records`` deletes XC1 and XC2 from the bias in its copy, so only the static start-up is left.
-This is the test of the design review's R9.
+``make records`` deleted XC1 and XC2 from the bias in its copy, so only the static start-up was left.
+This was the test of the design review's R9. The kick network has since been taken out of the circuit,
+so every run now starts on the static start-up alone, and the case is no longer part of ``make records``.
+The runs below were made on the circuit before that change.
 
 .. list-table::
    :header-rows: 1

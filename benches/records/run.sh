@@ -14,11 +14,6 @@ run() {
   mkdir -p "$copy"
   tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C "$copy"
   [ -d build/gds ] && mkdir -p "$copy/build" && cp -r build/gds "$copy/build/"
-  case $name in
-    no_kick*)
-      # kick capacitors removed, so only the static start-up is left
-      sed -i '/^XC1 VS KICK/d; /^XC2 VH KICK/d' "$copy/cells/bias.spice" ;;
-  esac
   # the device check follows the copy's own cells
   (cd "$copy" && python3 benches/device_voltage.py --out build > /dev/null) || { echo "$name: exit 1" >> "$out/status.txt"; return; }
   (cd "$copy" && signoff sim "$config" "$bench" --corner "$corner" --samples 0 "$@") > "$out/$name.log" 2>&1
@@ -51,8 +46,6 @@ case "${1:-all}" in
   all)
     run vbat_drop $records vbat_drop fast_hot &
     run slow_rise $records slow_rise slow_cold &
-    run no_kick $towdrive failsafe_low slow_cold &
-    run no_kick_slow $towdrive slow_loss slow_cold &
     ;;
   *)
     echo "usage: $0 [crossings|sequences|all]" >&2
