@@ -266,5 +266,50 @@ benches/records/records.toml ripple_fine --corner typical --samples 0``, extract
 2026-12-22, before XM7 was lengthened). It read a ripple of 17.8 mV peak to peak from 45 us to
 60 us, against 16.4 mV from the same circuit with the benches' 1 ns step limit (``signoff sim
 signoff/towdrive.toml failsafe_low --corner typical --samples 0``). The finer step adds about 1.4 mV,
-well inside the 150 mV limit, so the CI benches keep the 1 ns step. The settled drain, turn-on time and
-ring frequency agree with the 1 ns run within 2 mV, 0.01 us and 0.001 MHz.
+well inside the 150 mV limit. The settled drain, turn-on time and ring frequency agree with the 1 ns run
+within 2 mV, 0.01 us and 0.001 MHz. The CI benches have since moved to a 2 ns step limit, and
+``doc/benches.rst`` gives the run that compares it with 1 ns.
+
+Supply sequences
+----------------
+
+``benches/records/sequence2.sp`` loses VS and VH, or sags them, at times of their own and brings them
+back in either order, from the standby operating point. ``make sequences`` runs it at typical through
+``benches/records/run.sh`` (extracted core, every other block as its schematic). The four return cases
+below ran on 2026-12-23 on the commit that moved the pump's STOP to the DRAIN side of its stage drivers.
+Both supplies fall in 1 us at 5 us, and the first one comes back at 45 us and the other at 65 us.
+"Held" is from 40 us after the loss to the later return, the follow time runs from the end of the later
+return's edge to the drain's last crossing of 90% of VBAT (IN low) or 0.4 V (IN high).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Drain held, highest
+     - VH current while held
+     - Follows IN after
+     - Highest device voltage
+   * - VH back first, IN low
+     - 1.577 V
+     - 0.35 uA
+     - 0.71 us
+     - 3.38 V
+   * - VH back first, IN high
+     - 1.577 V
+     - 0.35 uA
+     - 0.88 us
+     - 3.47 V
+   * - VS back first, IN low
+     - 1.575 V
+     - 0.11 uA
+     - 0.70 us
+     - 3.40 V
+   * - VS back first, IN high
+     - 1.575 V
+     - 0.11 uA
+     - 0.71 us
+     - 3.51 V
+
+In each case the switch stays on through the first return and follows IN within 1 us of the second.
+The same set also holds a slow decay of VS alone and of VH alone (a 300 us ramp) and a sag of VS to
+half and of VH to 60%, each for 40 us. Their results are in the next section once run.

@@ -23,3 +23,24 @@ What was tried:
 run took 1996 s and passed.
 
 The wall time stays above 30 minutes, and signoff/pending lists it.
+
+With the supply-sequence benches
+--------------------------------
+
+The three new benches add nine runs of 60 us and three slow decays of about 400 us to CI. Savings, in
+the order they were made:
+
+* The failsafe and sequence benches run on a 2 ns step limit instead of 1 ns (the comparison run is in
+  ``doc/benches.rst``), about 37% less CPU a run.
+* The model's own rows (``model_drain``, ``model_loop_bandwidth``) and the planted fault that moves the
+  model now run on ``model_blocks``, the model from its block runs alone (about 1 CPU minute a corner),
+  so the fault no longer reruns three 50 us transistor runs.
+* The driver's planted fault is caught by ``vs_loss_vh_current``, whose row runs only with IN low, so it
+  reruns three vs_loss runs instead of six.
+* The slow decays' rows were put in an include ahead of the locked file, so that their runs would start
+  first. They did not: in the first clean-clone run of this change signoff still started every bench
+  of the locked rows first, and slow_loss began at 597 s.
+
+That first clean-clone run (commit 18c3325, with other runs on the machine at the same time) took
+2247 s of wall time and 206 CPU minutes, against 1800 s and 180 minutes. slow_loss at fast_hot alone
+ran from 710 s to 1908 s on its 2 ns step.
