@@ -32,13 +32,14 @@ Xinbuf in in_buffer vs 0 sg13g2_buf_1
 Xdut in vs vh drain pgnd vss towdrive
 
 * Standby operating point, as in the failsafe benches. The figures are a delay and a settled level, so
-* a 2 ns step limit is enough. A 10 ns limit stalled the solver at slow_cold while the gate charged.
+* a 5 ns step limit is enough: it read within 0.5 mV of a 2 ns one. A 10 ns limit stalled the solver at
+* slow_cold while the gate charged, with the bias of that time.
 * HOLD, PB and the driver's failsafe latch are held at their standby levels while the operating
 * point is solved (.ic without uic), because the solver lost its way among their leakage-held states.
 .nodeset v(xdut.gate)=0 v(drain)={vbat} v(xdut.vcp)={vbat} v(xdut.fsen)=0 v(xdut.nb)=0
 .ic v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={vbat} v(xdut.pb)={vbat}
 .options method=gear reltol=1e-4 rshunt=1e12 itl1=500
-.tran 5n {tstop} 0 2n
+.tran 5n {tstop} 0 5n
 .save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(xdut.fsen)
 .include build/device_save.inc
 

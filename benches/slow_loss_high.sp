@@ -13,7 +13,7 @@
 .param t_decay = 5u
 .param t_loss = {t_decay + tau * ln(vdd / 0.4)}
 .param tstop = {t_loss + 60u}
-.param step_limit = 2n
+.param step_limit = 5n
 
 * supplies, decaying like decoupled rails once their source has gone
 Vbat vbat 0 {vbat}

@@ -56,8 +56,10 @@ Slow supply loss (slow_loss)
 
 ``slow_loss`` starts from the same standby operating point with IN low, and lets VS and VH decay
 exponentially with a 300 us time constant from 5 us on, as decoupled rails do once their source has
-gone. The run ends 60 us after VS falls through 0.4 V, and uses a 2 ns step limit because its figures
-are a delay and a settled level, not ripple.
+gone. The run ends 60 us after VS falls through 0.4 V, and uses a 5 ns step limit because its figures
+are a delay and a settled level, not ripple. At typical and slow_cold a 5 ns run (``signoff sim``,
+extracted core, commit b67537d with the 5 ns step) read the settled drain within 0.5 mV of the 2 ns runs of the first
+clean-clone CI run of 18c3325, in about 60% of their time.
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +123,9 @@ Slow supply decay with IN high (slow_loss_high)
 -----------------------------------------------
 
 ``slow_loss_high`` is slow_loss with IN high. It starts from the IN-high standby state, switch on from VH
-and DRAIN near 0.3 V, and has the same decay, run length and 2 ns step limit. Its waveforms are written
-on a 5 ns grid.
+and DRAIN near 0.3 V, and has the same decay, run length and 5 ns step limit. Its waveforms are written
+on a 5 ns grid. Its time above 1.9 V read 2.153 us at typical against 2.154 us at 2 ns in the same pair
+of runs.
 
 .. list-table::
    :header-rows: 1
