@@ -59,7 +59,8 @@ exponentially with a 300 us time constant from 5 us on, as decoupled rails do on
 gone. The run ends 60 us after VS falls through 0.4 V, and uses a 5 ns step limit because its figures
 are a delay and a settled level, not ripple. At typical and slow_cold a 5 ns run (``signoff sim``,
 extracted core, commit b67537d with the 5 ns step) read the settled drain within 0.5 mV of the 2 ns runs of the first
-clean-clone CI run of 18c3325, in about 60% of their time.
+clean-clone CI run of 18c3325, in about 60% of their time. The two commits differ by the pump's
+stage-driver order and the VHB capacitor, neither of which sets the settled drain.
 
 .. list-table::
    :header-rows: 1
