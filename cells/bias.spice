@@ -29,6 +29,7 @@ XV6 VSB PB DRAIN DRAIN sg13_hv_pmos w=0.5u l=160u ; about I_B/320 while the core
 * DRAIN. XW11 must stay weaker than the standby path at the VH where that let go, or the two would pass
 * HOLD back and forth while VH decays.
 XW1 VHB VH DRAIN DRAIN sg13_hv_pmos w=0.5u l=35u ; pull-up once VH has fallen
+XC1 VHB VSS cap_cmim w=8u l=8u ; about 0.1 pF, holds VHB against the channel charge of XW1 on a VH edge, and the solver needs it on the VH return at fast_hot
 XW5 VHB HOLD VX VSS sg13_hv_nmos w=0.5u l=0.6u ; standby path only while HOLD is high
 XW2 VX VH VN1 VSS sg13_hv_nmos w=0.5u l=2u ; small, little coupling from VH
 XW3 VN1 VN1 VN2 VSS sg13_hv_nmos w=0.5u l=3u ; diode

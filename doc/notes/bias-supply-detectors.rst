@@ -82,4 +82,6 @@ This case is still open.
 
 Once the benches held HOLD, PB and the driver's latch with ``.ic`` while the operating point is solved
 (see the note on the operating point), failsafe_low at slow_cold found its operating point without
-XC1, and XC1 was taken out. The VH detect level at slow_cold then reads 1.87 V in the detect bench.
+XC1, and XC1 was taken out. The VH detect level at slow_cold then read 1.87 V in the detect bench, but
+vh_loss at fast_hot stopped on the VH return ("timestep too small" at 45.6 us, node drain), so XC1 is
+back and the VH detect level at slow_cold stays just under 1.8 V.
