@@ -86,9 +86,12 @@ non-zero.
    * - mismatch_sigma_mv, bias_spread_mv_per_10pct
      - error budget terms
 
-The project row ``model_drain`` holds the model's regulated drain inside 1.3 V to 1.9 V, and the
-planted fault ``bias_resistor_bends`` (the bias resistor entered with three bends instead of seven)
-must fail it.
+The project rows ``model_drain`` (the model's regulated drain inside 1.3 V to 1.9 V) and
+``model_loop_bandwidth`` (ugf_ratio at most 0.2) take their figures from ``model_blocks``, a second
+command bench in ``signoff/towdrive.toml`` that runs ``model/bench.py --no-failsafe``: the same block
+runs and the model, without the transistor run. The planted fault ``bias_resistor_bends`` (the bias
+resistor entered with three bends instead of seven) must fail ``model_drain``, and reruns only those
+block runs.
 
 Sweeps
 ------

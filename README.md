@@ -2,9 +2,11 @@
 
 towdrive is a failsafe low-side gate driver for IHP SG13G2. In normal use it level-shifts a 1.2 V logic
 input and drives the gate of an hv NMOS switch that sinks a 90 ohm load from a 3.0 to 3.6 V rail, with
-nanoamp standby current. When the logic supply VS and the driver supply VH are lost, a section powered
-only from the switch drain turns the switch on within 40 us and regulates the drain between 1.3 and 1.9 V,
-so the load stays on and the drain keeps feeding the circuit that holds it there.
+nanoamp standby current. When the logic supply VS or the driver supply VH is lost, or both are, a section
+powered only from the switch drain turns the switch on within 40 us and regulates the drain between 1.3
+and 1.9 V, so the load stays on and the drain keeps feeding the circuit that holds it there. A detector on
+DRAIN watches each supply, and the switch follows IN again once both are back, in either order.
+`doc/design.rst` gives the mode table and the detect levels.
 
 ```
           VS        VH                                          VBAT
@@ -105,15 +107,16 @@ Two commands do all the set-up on a fresh machine (each makes a virtual environm
 |---|---|
 | `make layout` | Draws the ring, pump and regulator into `build/gds` (also part of `make test`) |
 | `make blocks CORNER=slow_cold` | Each block's own bench at one corner, the drawn ones on their extracted layout |
-| `make records` | The runs kept outside CI: slow VBAT rise, 0.4 V VBAT drop, start-up without the kick capacitors |
+| `make records` | The runs kept outside CI: slow VBAT rise, 0.4 V VBAT drop |
 | `make crossings` | failsafe_low, failsafe_high and switching at slow and 85 C and at fast and -40 C |
+| `make sequences` | VS and VH lost in turn and returned in either order, slow decays and sags of one supply, at typical |
 | `make sweeps` | The model's block runs at each corner and temperature, then its sweeps into `build/model/sweep.csv` |
 | `make curves` | The datasheet's curves into `doc/plots/`, from a typical failsafe_low run and the sweeps |
 | `make mismatch` | 30 fixed-seed mismatch samples of failsafe_low at typical, about an hour at three runs at once |
 | `make picture` | Redraws `doc/core.png` from the GDS |
 | `make tables` | Writes the gm/ID and delay tables into `build/tables` |
 
-The results of `make records`, `make crossings`, `make sweeps` and `make mismatch` are kept in
+The results of `make records`, `make crossings`, `make sequences`, `make sweeps` and `make mismatch` are kept in
 `doc/records.rst`. CI runs `.ci/run`,
 which installs what it uses, calls `make test`, prints `signoff/pending` and fails on `SIGNOFF FAIL`.
 
