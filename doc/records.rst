@@ -311,5 +311,11 @@ return's edge to the drain's last crossing of 90% of VBAT (IN low) or 0.4 V (IN 
      - 3.51 V
 
 In each case the switch stays on through the first return and follows IN within 1 us of the second.
-The same set also holds a slow decay of VS alone and of VH alone (a 300 us ramp) and a sag of VS to
-half and of VH to 60%, each for 40 us. Their results are in the next section once run.
+
+VS sagging to half (0.6 V) from 5 us to 45 us with VH present and IN low starts the failsafe as a full
+loss does: the drain is held at 1.575 V at most, 0.25 uA flows from VH, and the switch follows IN
+0.31 us after VS is back. The same set holds a sag of VH to 60% with IN high and a 300 us ramp of VS
+alone and of VH alone. In this run the VH sag gave no figure, because its deck measured a turn-on that
+a switch already on with IN high never makes, and the two ramps ran past the 30 minutes then allowed
+for the deck. The deck now lets those two measures fail and allows 90 minutes, but the three cases
+were not run again, so they have no result yet.
