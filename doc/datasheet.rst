@@ -88,9 +88,11 @@ driver, bias and switch as schematics with estimated wire loads. "extracted core
 whole-circuit figures, and "extracted block" the drawn blocks' own rows on their layout alone. The
 model rows (``model_agreement``, ``model_drain`` and ``model_loop_bandwidth``) are figures of the
 behavioural model bench, whose block runs use the same netlists. "Worst" is the figure with the least
-margin over the three corners, and over the samples where the row has them. Times of the failsafe
-rows count from VS falling through 50%, and ``doc/benches.rst`` defines every figure. Rows from
-``slow_loss_on`` on are the project's own.
+margin over the three corners, and over the samples where the row has them, so a row bounded below by 0
+shows its smallest figure there. Times of the failsafe rows count from VS falling through 50%, and
+``doc/benches.rst`` defines every figure. The slow decays' rows come first, because the configuration
+includes them ahead of the locked file, and every row after ``model_agreement`` is the project's own
+as well.
 
 .. include:: spec_table.rst
 

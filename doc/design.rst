@@ -65,8 +65,10 @@ capacitive kick, so no VS or VH edge can lift a node above DRAIN, and the start-
 how fast the supplies decay or how long the standby lasted.
 
 HOLD is the NOR of two detectors on DRAIN, so either supply missing starts the failsafe. The levels
-below are from the detect bench on the schematic bias at the three corners, falling with DRAIN at VBAT
-and returning with DRAIN at VBAT or regulated at 1.6 V.
+below are from the detect bench on the schematic bias at the three corners in the clean-clone CI run
+named in the README, falling with DRAIN at VBAT and returning with DRAIN at VBAT or regulated at 1.6 V.
+The VH detect level at slow_cold, 1.758 V, is under the 1.8 V that the detector must hold, and stays
+in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -76,12 +78,12 @@ and returning with DRAIN at VBAT or regulated at 1.6 V.
      - Returns above
      - Hysteresis
    * - VS
-     - 0.51 to 0.60 V
-     - 0.59 to 0.85 V
+     - 0.528 to 0.638 V
+     - 0.614 to 0.885 V
      - a switched input unit, and I_B/320 once the core runs
    * - VH
-     - 1.79 to 2.10 V
-     - 2.26 to 2.63 V
+     - 1.758 to 2.094 V
+     - 2.263 to 2.628 V
      - a separate return comparator once the core runs
 
 The VS detector compares a narrow 15 um long NMOS on VS, at a current density where its Vgs moves
@@ -195,7 +197,7 @@ Changes from the plan
 * The regulator's reference is flat near 0.82 V, not 1.15 V, because at the unit current the hv NMOS Vgs
   falls only about 0.42 mV/K. DRAIN is halved by a divider instead of being compared with a scaled
   reference.
-* There is no I_CH boost until the regulator first conducts. The switch turns on within 14.3 us at
+* There is no I_CH boost until the regulator first conducts. The switch turns on within 22.0 us at
   slow_cold without it, in the clean-clone CI run named in the README.
 * The bias start is counted from VS falling through 90%, since the hold-off lets go above VS/2 when cold.
 * The bias has a static start-up path and no kicks, and the hold-off needs both supplies, each through

@@ -44,3 +44,9 @@ the order they were made:
 That first clean-clone run (commit 18c3325, with other runs on the machine at the same time) took
 2247 s of wall time and 206 CPU minutes, against 1800 s and 180 minutes. slow_loss at fast_hot alone
 ran from 710 s to 1908 s on its 2 ns step.
+
+* The slow decays run on a 5 ns step limit instead of 2 ns (comparison in ``doc/benches.rst``).
+
+The clean-clone run of d7779e3 then took 1704 s of wall time and 157 CPU minutes, within both aims,
+with nothing else running. slow_loss at fast_hot, which starts after about 8 minutes, still sets the
+end of the spec phase.

@@ -20,8 +20,8 @@ DRAIN watches each supply, and the switch follows IN again once both are back, i
            |            |           |            |         |     PGND         |
          bias  --NB/PB--> ring --PHI/PHIB--> pump --I_CH-->+                  |
      (beta mult.,   (5 starved    (doubler, VCP     |                         |
-      kick start,    stages)       limiter,         +<--I_DIS-- regulator <---+
-      VS hold-off,                 blocking switch)             (drain sense,
+      detectors,     stages)       limiter,         +<--I_DIS-- regulator <---+
+      hold-off,                    blocking switch)             (drain sense,
       FSEN)                                                      C_COMP 10.8 pF)
 ```
 
@@ -61,34 +61,45 @@ extracted netlist. `doc/core.png`, made by `layout/picture.py` from the GDS, sho
 ## Results
 
 `doc/datasheet.rst` holds the table of every row of the specification and of the project's own rows,
-written by `doc/spec_table.py` from one clean-clone run of `.ci/run` (2026-12-23, commit 5464f62, `signoff run` on each configuration inside `make test`). In that run the ring,
-pump and regulator were simulated from their extracted layout (Magic, capacitance only), and the level
-shifter, driver, bias and switch as schematics with estimated wire loads. signoff labels such mixed runs
-"on the schematic". The verdict was `SIGNOFF PASS` for `signoff/towdrive.toml` and for the three drawn blocks' configurations, with every planted fault caught.
+written by `doc/spec_table.py` from one clean-clone run of `.ci/run` (2026-12-23, commit d7779e3,
+`signoff run` on each configuration inside `make test`). In that run the ring, pump and regulator were
+simulated from their extracted layout (Magic, capacitance only), and the level shifter, driver, bias and
+switch as schematics with estimated wire loads. signoff labels such mixed runs "on the schematic". The
+verdict was `SIGNOFF OPEN` for `signoff/towdrive.toml`, with every locked row met, every planted fault
+caught, and eight of the project's rows listed in `signoff/pending`, and `SIGNOFF PASS` for the three
+drawn blocks' configurations. The run took 1704 s of wall time on 8 cores and 157 CPU minutes.
 
 | Row | Limit | Worst | Where | Typical |
 |---|---|---|---|---|
-| Switch on after supply loss (failsafe_on) | at most 40 us | 19.7 us | slow_cold | 14.3 us |
-| Drain settles, IN low (settle_low) | at most 40 us | 23.1 us | slow_cold | 17.4 us |
-| Regulated drain, lowest (drain_min_low) | at least 1.3 V | 1.47 V | fast_hot | 1.558 V |
+| Switch on after supply loss (failsafe_on) | at most 40 us | 22.0 us | slow_cold | 15.8 us |
+| Drain settles, IN low (settle_low) | at most 40 us | 25.6 us | slow_cold | 19.0 us |
+| Regulated drain, lowest (drain_min_low) | at least 1.3 V | 1.471 V | fast_hot | 1.559 V |
 | Regulated drain, highest (drain_max_low) | at most 1.9 V | 1.679 V | slow_cold | 1.575 V |
-| Regulated drain with mismatch, lowest | at least 1.3 V | 1.449 V | fast_hot sample 2 | |
-| Regulated drain with mismatch, highest | at most 1.9 V | 1.725 V | slow_cold sample 4 | |
-| Drain ripple, IN low (ripple_low) | at most 150 mV | 20.5 mV | slow_cold | 17.7 mV |
-| Failsafe current from the drain | at most 20 uA | 11.3 uA | typical | 11.3 uA |
-| Standby current, 27 C (standby_current) | at most 50 nA | 2.25 nA | fast_hot temp=27 | 1.63 nA |
-| Delay IN to drain on, VS = 1.08 V (delay_on) | at most 300 ns | 17.8 ns | slow_cold vdd=1.08 | 12.9 ns |
-| Loop overshoot ratio (loop_stability) | at most 0.3 | 0.069 | fast_hot | 0.06 |
-| Model against transistors (model_agreement) | at most 50 mV | 1.9 mV | fast_hot | 0.57 mV |
+| Regulated drain with mismatch, lowest | at least 1.3 V | 1.427 V | fast_hot sample 3 | |
+| Regulated drain with mismatch, highest | at most 1.9 V | 1.744 V | slow_cold sample 4 | |
+| Drain ripple, IN low (ripple_low) | at most 150 mV | 18.7 mV | slow_cold | 16.2 mV |
+| Failsafe current from the drain | at most 20 uA | 11.8 uA | typical | 11.8 uA |
+| Standby current, 27 C (standby_current) | at most 50 nA | 9.81 nA | fast_hot temp=27 | 4.57 nA |
+| Delay IN to drain on, VS = 1.08 V (delay_on) | at most 300 ns | 17.9 ns | slow_cold vdd=1.08 | 13.0 ns |
+| Loop overshoot ratio (loop_stability) | at most 0.3 | 0.062 | typical | 0.062 |
+| Model against transistors (model_agreement) | at most 50 mV | 2.1 mV | fast_hot | 0.24 mV |
+| VS lost alone, IN low: switch on (vs_loss_on) | at most 40 us | 21.8 us | slow_cold | |
+| VS lost alone: VH current (vs_loss_vh_current) | at most 1 uA | 0.35 uA | fast_hot | 0.25 uA |
+| VS back: switch follows IN (vs_loss_follow) | at most 10 us | 1.4 us | slow_cold | |
+| VH lost alone: drain settled (vh_loss_settle) | at most 40 us | 24.9 us | slow_cold | 18.2 us |
+| VH back: switch follows IN (vh_loss_follow) | at most 10 us | 1.8 us | slow_cold | 1.2 us |
+| Slow decay, IN high: drain above 1.9 V (slow_loss_high_above) | at most 40 us | 26.3 us | fast_hot | 2.2 us |
+| VS detect level, falling and returning | 0.5 to 0.9 V | 0.528 / 0.885 V | fast_hot / slow_cold | 0.607 / 0.817 V |
+| VH detect level, falling and returning | 1.8 to 2.7 V | 1.758 / 2.628 V | slow_cold / fast_hot | 2.072 / 2.514 V |
+| Highest device voltage, vh_loss (device_peak_vh_loss) | at most 3.7 V | 3.817 V | fast_hot | |
 
-The behavioural model (`doc/model.rst`) takes its parameters from block runs at each corner. Its
-regulated drain agrees with the whole circuit within 1.9 mV at every corner (model bench, same CI
-run). Its sweeps of VBAT, load and temperature, the 30-sample mismatch run and the other runs kept outside
-CI are in `doc/records.rst`. The check of every MOS device's own terminal voltages (`doc/benches.rst`) runs
-in every whole-circuit bench, and its rows ask for at most 3.7 V across any hv device in a run, 3.6 V
-over the run's last 10 us, and no n-well below -0.3 V. The rows that the released circuit misses are
-listed in `signoff/pending` with their figures, as are those of the supply-sequence benches (VS or VH
-lost alone and returned, and a slow decay with IN high).
+The VH detect level at slow_cold and the device rows listed in `signoff/pending` are the rows still
+missed. The behavioural model (`doc/model.rst`) takes its parameters from block runs at each corner,
+and its regulated drain agrees with the whole circuit within 2.1 mV at every corner (model bench, same
+CI run). Its sweeps of VBAT, load and temperature, the 30-sample mismatch run and the other runs kept
+outside CI are in `doc/records.rst`. The check of every MOS device's own terminal voltages
+(`doc/benches.rst`) runs in every whole-circuit bench, and its rows ask for at most 3.7 V across any hv
+device in a run, 3.6 V over the run's last 10 us, and no n-well below -0.3 V.
 
 ## Running it
 
@@ -120,11 +131,9 @@ The results of `make records`, `make crossings`, `make sequences`, `make sweeps`
 `doc/records.rst`. CI runs `.ci/run`,
 which installs what it uses, calls `make test`, prints `signoff/pending` and fails on `SIGNOFF FAIL`.
 
-On 8 cores the whole of `.ci/run` took 1996 s of wall time in that run, above the 30 minutes aimed at.
-`doc/notes/ci-wall-time.rst` gives what was tried, and `signoff/pending` lists it. One failsafe_low run takes
-5 to 6.5 CPU minutes with one ngspice thread (`time` on `signoff sim` outside CI, extracted core),
-because the extracted regulator brings about 450 wiring capacitors. A slow_loss run took about 12.5
-minutes of wall time in the same CI run, from its run folder's times.
+On 8 cores the whole of `.ci/run` took 1704 s of wall time and 157 CPU minutes in that run (bash's
+`times` at its end), within the 30 minutes and 3 CPU-hours aimed at. `doc/notes/ci-wall-time.rst` gives
+what was changed to get there. slow_loss at fast_hot is the longest run, about 13 CPU minutes.
 
 ## Layout of the repository
 
