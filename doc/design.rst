@@ -90,7 +90,7 @@ The VS detector compares a narrow 15 um long NMOS on VS, at a current density wh
 little over corners, with a pull-up of a few nA through a 400 um long PMOS diode and a small PMOS on VS.
 The input NMOS was 70 um long at first, and as VS came back its channel charge lifted the floating node
 VP to 7.5 V in vs_loss at typical. The pull-up halves while VS is present, and that is most of what the
-detectors add to standby (about 8 nA at fast and 27 C, in the standby bench). The VH detector makes VH
+detectors add to standby (the standby bench reads 9.8 nA at fast and 27 C, against 2.3 nA before them). The VH detector makes VH
 carry its pull-down through an NMOS on VH and two diodes, against a PMOS from DRAIN gated by VH, which
 costs nothing while VH is present. That standby path lets go about one volt under DRAIN. Once the core
 runs, a second comparator decides the return, with its gate one diode under VH and a current of I_B/2
@@ -120,7 +120,7 @@ and took HOLD's supply with it, and the latch drifted back into the cut with abo
 (vh_loss at typical, extracted core). With it the same run reads 25 nA once VH is back.
 
 The ring has five stages starved by two NB and two PB units each, with a 60 fF cap_cmim per stage. It
-runs at 1.93 MHz at typical, 1.22 MHz at slow_cold and 3.03 MHz at fast_hot, with the drawn ring. A starved buffer and two
+runs at 1.90 MHz at typical, 1.21 MHz at slow_cold and 2.97 MHz at fast_hot, with the drawn ring. A starved buffer and two
 inverters give PHI and PHIB.
 
 The pump is a cross-coupled doubler with two 2 pF flying capacitors into a 4 pF reservoir VCP, which a

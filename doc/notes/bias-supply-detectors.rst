@@ -85,3 +85,13 @@ Once the benches held HOLD, PB and the driver's latch with ``.ic`` while the ope
 XC1, and XC1 was taken out. The VH detect level at slow_cold then read 1.87 V in the detect bench, but
 vh_loss at fast_hot stopped on the VH return ("timestep too small" at 45.6 us, node drain), so XC1 is
 back and the VH detect level at slow_cold stays just under 1.8 V.
+
+VP lifted to 7.5 V as VS returned
+---------------------------------
+
+In vs_loss at typical with IN low (extracted core, whole circuit) the VS input NMOS XV4 was 1.5 um by
+70 um and XV5 0.5 um by 70 um. As VS came back, their channels drew charge from the floating node VP
+under the diode XV8 and lifted it to 7.5 V, 7.2 V with IN high. A 0.2 pF capacitor on VP only brought
+it to 4.4 V and slowed the turn-on to 21.9 us. XV4 is now 0.3 um by 15 um and XV5 0.3 um by 45 um, the
+same W/L with about a twentieth of the gate area. The same run then read 3.58 V at worst, and the
+detect levels stayed inside 0.5 to 0.9 V at the three corners.
