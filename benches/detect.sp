@@ -1,4 +1,6 @@
 * detect: VS and VH detect levels of the bias, where HOLD falls and rises
+.include cells/supply_monitor.spice
+.include cells/supply_monitor.spice
 .include cells/bias.spice
 
 .options method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12
@@ -25,7 +27,8 @@ Vdrain_moved drain_moved 0 pwl(0 {vbat} {t_move} {vbat} {t_moved} 1.6)
 Rdrain drain_source drain 10
 Rvs vs_source vs 1
 Rvh vh_source vh 1
-Xbias drain vs vh fsen hold nb pb 0 bias
+Xmon drain vs vh nb pb hold 0 supply_monitor
+Xbias drain fsen hold nb pb 0 bias
 XLnb 0 nb 0 0 sg13_hv_nmos w=2u l=4u m=24
 XLpb drain pb drain drain sg13_hv_pmos w=4u l=4u m=12
 Cfsen fsen 0 0.1p
@@ -40,8 +43,8 @@ Xvh_reg drain_moved vs_fixed vh_ramp hold_vh_reg drain_vh_reg other_vh_reg suppl
 * standby operating point
 .nodeset v(hold_vs)={vbat} v(hold_vh)={vbat} v(hold_vs_reg)={vbat} v(hold_vh_reg)={vbat}
 + v(xvs.nb)=0 v(xvh.nb)=0 v(xvs_reg.nb)=0 v(xvh_reg.nb)=0
-+ v(xvs.xbias.vsb)=0 v(xvh.xbias.vsb)=0 v(xvs_reg.xbias.vsb)=0 v(xvh_reg.xbias.vsb)=0
-+ v(xvs.xbias.vhb)=0 v(xvh.xbias.vhb)=0 v(xvs_reg.xbias.vhb)=0 v(xvh_reg.xbias.vhb)=0
++ v(xvs.xmon.vsb)=0 v(xvh.xmon.vsb)=0 v(xvs_reg.xmon.vsb)=0 v(xvh_reg.xmon.vsb)=0
++ v(xvs.xmon.vhb)=0 v(xvh.xmon.vhb)=0 v(xvs_reg.xmon.vhb)=0 v(xvh_reg.xmon.vhb)=0
 
 .save v(hold_vs) v(drain_vs) v(supply_vs) v(hold_vh) v(drain_vh) v(supply_vh)
 + v(hold_vs_reg) v(drain_vs_reg) v(supply_vs_reg) v(hold_vh_reg) v(drain_vh_reg) v(supply_vh_reg)

@@ -2,7 +2,8 @@
 .subckt towdrive IN VS VH DRAIN PGND VSS
 XLS IN A AB VS VH VSS level_shifter
 XDRV A AB GATE FSEN HOLD VH VSS driver
-XBIAS DRAIN VS VH FSEN HOLD NB PB VSS bias
+XMON DRAIN VS VH NB PB HOLD VSS supply_monitor
+XBIAS DRAIN FSEN HOLD NB PB VSS bias
 XRING DRAIN NB PB FSEN PHI PHIB VSS ring
 XPUMP DRAIN PHI PHIB NB PB FSEN VCP GATE VSS pump
 XREG DRAIN NB GATE PGND VSS regulator

@@ -1,4 +1,5 @@
 * bias block testbench
+.include cells/supply_monitor.spice
 .include cells/bias.spice
 
 .options method=gear reltol=1e-4 itl1=1000 itl6=1000 rshunt=1e12
@@ -12,7 +13,8 @@ Rvh vh_src vh 1
 * IN low before loss, then DRAIN steps to 1.3 V, 1.2 V, 1.0 V and back up to 1.5 V
 Vdrain_low dsrc_low 0 PWL(0 {vbat} 40u {vbat} 41u 1.3 50u 1.3 51u 1.2 60u 1.2 61u 1.0 70u 1.0 71u 1.5)
 Rdrain_low dsrc_low drain_low 90
-Xlow drain_low vs vh fsen_low hold_low nb_low pb_low 0 bias
+Xmon_low drain_low vs vh nb_low pb_low hold_low 0 supply_monitor
+Xlow drain_low fsen_low hold_low nb_low pb_low 0 bias
 XLnb_low 0 nb_low 0 0 sg13_hv_nmos w=2u l=4u m=24
 XLpb_low drain_low pb_low drain_low drain_low sg13_hv_pmos w=4u l=4u m=12
 Cfsen_low fsen_low 0 0.1p
@@ -22,7 +24,8 @@ XRrep_low rep_low nb_low 0 0 sg13_hv_nmos w=2u l=4u
 * IN high before loss, DRAIN rises from 0.3 V to VBAT in 2 us at 15 us
 Vdrain_high dsrc_high 0 PWL(0 0.3 15u 0.3 17u {vbat})
 Rdrain_high dsrc_high drain_high 90
-Xhigh drain_high vs vh fsen_high hold_high nb_high pb_high 0 bias
+Xmon_high drain_high vs vh nb_high pb_high hold_high 0 supply_monitor
+Xhigh drain_high fsen_high hold_high nb_high pb_high 0 bias
 XLnb_high 0 nb_high 0 0 sg13_hv_nmos w=2u l=4u m=24
 XLpb_high drain_high pb_high drain_high drain_high sg13_hv_pmos w=4u l=4u m=12
 Cfsen_high fsen_high 0 0.1p
@@ -32,7 +35,8 @@ XRrep_high rep_high nb_high 0 0 sg13_hv_nmos w=2u l=4u
 * FSEN thresholds, DRAIN ramps slowly down to 1.0 V and up to 2.6 V once the bias runs
 Vdrain_ramp dsrc_ramp 0 PWL(0 {vbat} 10u {vbat} 34u 1.0 40u 1.0 80u 2.6)
 Rdrain_ramp dsrc_ramp drain_ramp 90
-Xramp drain_ramp vs vh fsen_ramp hold_ramp nb_ramp pb_ramp 0 bias
+Xmon_ramp drain_ramp vs vh nb_ramp pb_ramp hold_ramp 0 supply_monitor
+Xramp drain_ramp fsen_ramp hold_ramp nb_ramp pb_ramp 0 bias
 XLnb_ramp 0 nb_ramp 0 0 sg13_hv_nmos w=2u l=4u m=24
 XLpb_ramp drain_ramp pb_ramp drain_ramp drain_ramp sg13_hv_pmos w=4u l=4u m=12
 Cfsen_ramp fsen_ramp 0 0.1p
@@ -41,14 +45,16 @@ Cfsen_ramp fsen_ramp 0 0.1p
 Vvs_sb vs_sb 0 {vdd}
 Vvh_sb vh_sb 0 {vh}
 Vdrain_sb drain_sb 0 {vbat}
-Xsb drain_sb vs_sb vh_sb fsen_sb hold_sb nb_sb pb_sb 0 bias
+Xmon_sb drain_sb vs_sb vh_sb nb_sb pb_sb hold_sb 0 supply_monitor
+Xsb drain_sb fsen_sb hold_sb nb_sb pb_sb 0 bias
 XLnb_sb 0 nb_sb 0 0 sg13_hv_nmos w=2u l=4u m=24
 XLpb_sb drain_sb pb_sb drain_sb drain_sb sg13_hv_pmos w=4u l=4u m=12
 Cfsen_sb fsen_sb 0 0.1p
 Vvs_on vs_on 0 {vdd}
 Vvh_on vh_on 0 {vh}
 Vdrain_on drain_on 0 0.3
-Xon drain_on vs_on vh_on fsen_on hold_on nb_on pb_on 0 bias
+Xmon_on drain_on vs_on vh_on nb_on pb_on hold_on 0 supply_monitor
+Xon drain_on fsen_on hold_on nb_on pb_on 0 bias
 XLnb_on 0 nb_on 0 0 sg13_hv_nmos w=2u l=4u m=24
 XLpb_on drain_on pb_on drain_on drain_on sg13_hv_pmos w=4u l=4u m=12
 Cfsen_on fsen_on 0 0.1p
@@ -58,19 +64,20 @@ Vvs_edge vs_edge 0 {vdd}
 Vvh_edge vh_edge 0 {vh}
 Vdrain_edge dsrc_edge 0 PWL(0 0.3 10u 0.3 10.03u {vbat})
 Rdrain_edge dsrc_edge drain_edge 90
-Xedge drain_edge vs_edge vh_edge fsen_edge hold_edge nb_edge pb_edge 0 bias
+Xmon_edge drain_edge vs_edge vh_edge nb_edge pb_edge hold_edge 0 supply_monitor
+Xedge drain_edge fsen_edge hold_edge nb_edge pb_edge 0 bias
 XLnb_edge 0 nb_edge 0 0 sg13_hv_nmos w=2u l=4u m=24
 XLpb_edge drain_edge pb_edge drain_edge drain_edge sg13_hv_pmos w=4u l=4u m=12
 Cfsen_edge fsen_edge 0 0.1p
 
 * HIGH and the detectors rest on leakage alone, so steer the operating point
 .nodeset v(xlow.high)=0 v(xhigh.high)=0 v(xsb.high)=0 v(xon.high)=0 v(xedge.high)=0 v(xramp.high)=0
-+ v(hold_sb)={vbat} v(xsb.vsb)=0 v(xsb.vhb)=0 v(xsb.stx)=0
-+ v(hold_low)={vbat} v(xlow.vsb)=0 v(xlow.vhb)=0 v(xlow.stx)=0
-+ v(hold_ramp)={vbat} v(xramp.vsb)=0 v(xramp.vhb)=0 v(xramp.stx)=0
-+ v(hold_high)=0.3 v(xhigh.vsb)=0 v(xhigh.vhb)=0 v(xhigh.stx)=0
-+ v(hold_on)=0.3 v(xon.vsb)=0 v(xon.vhb)=0 v(xon.stx)=0
-+ v(hold_edge)=0.3 v(xedge.vsb)=0 v(xedge.vhb)=0 v(xedge.stx)=0
++ v(hold_sb)={vbat} v(xmon_sb.vsb)=0 v(xmon_sb.vhb)=0 v(xsb.stx)=0
++ v(hold_low)={vbat} v(xmon_low.vsb)=0 v(xmon_low.vhb)=0 v(xlow.stx)=0
++ v(hold_ramp)={vbat} v(xmon_ramp.vsb)=0 v(xmon_ramp.vhb)=0 v(xramp.stx)=0
++ v(hold_high)=0.3 v(xmon_high.vsb)=0 v(xmon_high.vhb)=0 v(xhigh.stx)=0
++ v(hold_on)=0.3 v(xmon_on.vsb)=0 v(xmon_on.vhb)=0 v(xon.stx)=0
++ v(hold_edge)=0.3 v(xmon_edge.vsb)=0 v(xmon_edge.vhb)=0 v(xedge.stx)=0
 
 .save v(vs) v(drain_low) v(drain_high) v(fsen_low) v(fsen_high)
 .save i(Vdrain_low) i(Vdrain_high) i(Vrep_low) i(Vrep_high)

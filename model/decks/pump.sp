@@ -6,7 +6,8 @@
 * DRAIN rises from 0 V, so the operating point is trivial (from VBAT it failed at fast_hot and 27 C),
 * and the drain detector raises FSEN before DRAIN falls to vd.
 Vdrain drain 0 pwl(0 0 1u {vbat} 5u {vbat} 6u {vd})
-Xbias drain 0 0 fsen hold nb pb 0 bias
+Xmon drain 0 0 nb pb hold 0 supply_monitor
+Xbias drain fsen hold nb pb 0 bias
 Vrep replica 0 1.0
 XMrep replica nb 0 0 sg13_hv_nmos w=2u l=4u
 

@@ -3,7 +3,8 @@
 
 * bias, supplies lost
 Vbias_drain bias_drain 0 1.6
-Xbias bias_drain 0 0 fsen hold nb pb 0 bias
+Xmon bias_drain 0 0 nb pb hold 0 supply_monitor
+Xbias bias_drain fsen hold nb pb 0 bias
 Cfsen fsen 0 0.1p
 Vrep replica 0 1.0
 XMrep replica nb 0 0 sg13_hv_nmos w=2u l=4u
