@@ -1,0 +1,85 @@
+Supply monitor: attempts at a VH detector that does not ride on DRAIN
+=====================================================================
+
+The VS and VH detectors and HOLD now sit in their own cell, ``supply_monitor``, with the same devices
+that the bias held before. Its VH pull-up is still XW1, a PMOS from DRAIN gated by VH, so the rows that
+the review traced to XW1 are still missed (``signoff/pending`` lists them with their figures). Five
+replacements were tried in this change. Each was run on the schematic monitor in scratch decks (a DRAIN
+power-up, then VS and VH ramped down and up over 200 us, DRAIN at VBAT and at 1.3 V) and, where noted,
+in the detect bench or the whole-circuit standby bench at typical. None of them was kept.
+
+Nanoamp reference for the pull-ups
+----------------------------------
+
+A DRAIN-fed pull-up with one threshold between DRAIN and ground needs tens of millimetres of gate to
+stay at a few nanoamps at 3.6 V: a 0.5 um by 400 um PMOS from DRAIN with its gate on ground carries
+147 nA at 3.6 V (fast, 27 C) and 25 nA at 1.8 V (slow_cold). We therefore tried a PMOS beta multiplier
+whose resistor is a long PMOS in triode with its gate on ground.
+
+* With a 0.3 um by 1000 um resistor and a ratio of 16, a standalone run (DRAIN ramped to 3.6 V, held
+  1 ms, then 1.9 V) settled at 5.2 to 5.6 nA for both legs at the three corners, and 2.4 to 2.7 nA at
+  1.9 V.
+* With 1800 um in the monitor the loop took more than 100 us to settle after a DRAIN edge, because the
+  resistor's channel (about 1 pF) charges its source node through about 58 Mohm. A PMOS diode from
+  DRAIN to that node cut the settling to about 50 us.
+* With the resistor's gate two diodes under DRAIN, so that a much shorter resistor would do, the loop
+  decayed to tens of picoamps at every corner.
+* In the whole-circuit standby bench at typical that node lagged a falling DRAIN when IN rose, and
+  3.84 V stood across the ratio-16 PMOS with VBAT at 3.6 V over VH at 3.0 V. A PMOS that takes the
+  node down with DRAIN left the operating point in failsafe (3.6 mA standby).
+
+VH pull-up copied from XV1
+--------------------------
+
+The VS detector's diode XV1 carries a few nanoamps while VS is present, so a PMOS copying it can pull
+VHB up without VH on any PMOS gate. The copy follows DRAIN - VS, which at slow_cold (DRAIN 3.0 V,
+VS 1.08 V) gives about 0.45 nA and at fast_hot about 8 nA. With the present stack (XW2 and two diodes)
+the VH level fell to 1.40 V (typical) and 1.41 V (fast_hot), and slow_cold saw no fall above 0.4 V.
+Two more stack diodes raised VN1, against which the NOR reads VHB, beyond the NOR's reach, and HOLD no
+longer fell at typical.
+
+Starved inverter
+----------------
+
+XW1 and the stack were both limited by copies of XV1, so that the level would sit between DRAIN and
+the stack as in the present detector. With equal limits neither side decides, and the VH level fell
+to 0.25 V (typical) and 0.50 V (fast_hot).
+
+XW1 behind a limiter
+--------------------
+
+XW1 was kept and fed through a PMOS copying four XV1 units. Standby with VBAT at 3.6 V over VH at
+3.0 V fell from about 158 nA to 10.4 nA (standby bench, fast at 27 C), and the highest device voltage
+of that run to 3.64 V. The limited pull-up loses against the stack, though, and the VH level fell to
+1.57 V at fast_hot. With a stack ten times weaker it read 1.99 V at fast_hot but 1.58 V at typical,
+and the detect bench at slow_cold found no operating point.
+
+Reference and a ground-referenced VH readout
+--------------------------------------------
+
+The last version combined the reference with a small VH input (0.3 um by 20 um) over a 0.3 um by
+3000 um diode, which runs near its zero temperature coefficient at 2 nA. An inverter reads DH against
+the diode node S1, and once HOLD falls a multiplexer hands the decision to the VH-powered return
+comparator, whose node rests high in standby. In the scratch decks the VH detect level read 2.03 V
+(typical), 2.16 V (slow_cold) and 1.93 V (fast_hot), the detect bench at slow_cold read 2.39 V and a
+detect time of 4.1 us, and the standby bench at typical read 11.9 nA, and 13.2 nA with VBAT at 3.6 V
+over VH at 3.0 V. It was not kept because:
+
+* the return comparator let HOLD return at 1.96 V (typical) and 1.85 V (fast_hot) with DRAIN at
+  1.3 V, below the detect level, and not at all at slow_cold;
+* the detect bench found no operating point at fast_hot, and at typical the run crawled with 0.1 mA
+  from DRAIN;
+* S1, with 2 pF of gate on it, takes about 1 ms to charge after a power-up.
+
+What a next attempt needs
+-------------------------
+
+The figures above point to a reference that starts within a few microseconds of a DRAIN edge and a
+stack node that does not store its own history. The present VS pull-up (XV1 and XV3) works with DRAIN
+at VBAT but not with DRAIN at 1.9 V at slow_cold, where DRAIN - VS leaves XV1 and XV3 about 0.8 V
+between them, so ``detect_vs_time_1v9`` is missed there. With DRAIN at 1.3 V at slow_cold, HOLD does
+not return at all in the detect bench, for VS or for VH. A scratch run shows why for VS: VSB falls
+to 0.59 V, the drop of the diode XV8, once VS passes 0.78 V, and with DRAIN at 1.3 V that leaves the
+NOR's 5 um long PMOS about 0.7 V, so HOLD crept from 0.05 V to 0.19 V in 40 us. A 2 um by 0.6 um XV8,
+for a lower VSB, left the detect bench without an operating point at typical and slow_cold, so it was
+not kept either.
