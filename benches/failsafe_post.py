@@ -39,7 +39,7 @@ def figures(waves, overshoot):
     loss_start = wf.first_crossing(t, vs, 0.9 * float(vs.max()), "fall", what="VS falling through 90%")
     rail = float(np.interp(loss, t, vbat))
     result = {}
-    on_level = 0.5 * (rail + DRAIN_HIGH)
+    on_level = wf.turn_on_level(rail)
     result["t_on_us"] = (wf.first_crossing(t, drain, on_level, "fall", after=loss,
                                            what=f"drain falling through {on_level:.2f} V") - loss) * 1e6
     result["t_settle_us"] = (wf.last_outside(t, drain, DRAIN_LOW, DRAIN_HIGH, loss, WINDOW[1]) - loss) * 1e6

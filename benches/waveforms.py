@@ -9,6 +9,11 @@ class MeasureError(RuntimeError):
     """A figure that the waveform cannot give."""
 
 
+def turn_on_level(rail):
+    """Drain level below which the switch counts as on: midway between the rail and the 1.9 V window top."""
+    return 0.5 * (rail + 1.9)
+
+
 def read_wrdata(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
