@@ -1,13 +1,11 @@
-* one supply lost and returned, shared by vs_loss and vh_loss
+* one supply lost or sagged and returned, shared by vs_loss, vh_loss and vh_sag
 
 * load rail
 Vbat vbat 0 {vbat}
 Rload vbat drain 90
 
-* logic and driver supplies through 1 ohm; the lost one falls at t_loss and comes back at t_return,
-* each edge in 1 us
-.param vs_low = {(1 - vs_lost) * vdd}
-.param vh_low = {(1 - vh_lost) * vh}
+* logic and driver supplies through 1 ohm; each falls at t_loss to the deck's vs_low or vh_low and
+* comes back at t_return, each edge in 1 us
 Vvs vs_source 0 pwl(0 {vdd} {t_loss} {vdd} {t_loss + 1u} {vs_low} {t_return} {vs_low} {t_return + 1u} {vdd})
 Rvs vs_source vs 1
 Vvh vh_source 0 pwl(0 {vh} {t_loss} {vh} {t_loss + 1u} {vh_low} {t_return} {vh_low} {t_return + 1u} {vh})

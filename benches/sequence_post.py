@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the supply-sequence benches vs_loss, vh_loss and slow_loss_high, from their waveforms."""
+"""Figures of the supply-sequence benches, from their waveforms."""
 
 import argparse
 import os
@@ -12,13 +12,17 @@ import waveforms as wf  # noqa: E402
 from failsafe_post import vector  # noqa: E402
 
 DRAIN_LOW, DRAIN_HIGH = 1.3, 1.9
+SETTLE_LIMIT = 40e-6
 WINDOW_SPAN = 10e-6
 RANGE_MIN = {"vs": 1.08, "vh": 3.0}
+SMALLEST_DROP = 0.25
+RETURN_SHARE = 0.01
 DRAIN_ON_MAX = 0.4
 DRAIN_OFF_SHARE = 0.9
 FSEN_LOW_SHARE = 0.1
 STATIC_SPAN = 3e-6
 SETTLED_SPAN = 15e-6
+SLOW_LOSS_LEVEL = 0.4
 
 
 class Figures:
@@ -42,15 +46,47 @@ class Figures:
 
 
 def supply_events(t, supply, name):
-    """Loss (falling through 50%), start of the return (rising through 10%) and the time the supply is
-    back at its range minimum, or within 1 mV of its end level where that lies lower."""
-    level = float(supply[0])
-    loss = wf.first_crossing(t, supply, 0.5 * level, "fall", what=f"{name} falling through 50%")
-    back = wf.first_crossing(t, supply, 0.1 * level, "rise", after=loss, what=f"{name} rising through 10%")
+    """Loss (falling halfway to its lowest level), start of the return (rising back through 1% of the
+    drop) and the time the supply is back at its range minimum, or within 1 mV of its end level where
+    that lies lower.
+
+    The return is read so close to the bottom because a sagged VH with IN high drives GATE directly, and
+    the drain follows it as soon as VH moves.
+    """
+    level, lowest = float(supply[0]), float(supply.min())
+    drop = level - lowest
+    if drop < SMALLEST_DROP * level:
+        raise wf.MeasureError(f"{name} drops by {drop:.3f} V only, so it is neither lost nor sagged")
+    loss = wf.first_crossing(t, supply, lowest + 0.5 * drop, "fall",
+                             what=f"{name} falling halfway to {lowest:.2f} V")
+    back = wf.first_crossing(t, supply, lowest + RETURN_SHARE * drop, "rise", after=loss,
+                             what=f"{name} rising back through {lowest + RETURN_SHARE * drop:.3f} V")
     ready_level = min(RANGE_MIN[name], float(supply[-1]) - 1e-3)
     ready = wf.first_crossing(t, supply, ready_level, "rise", after=back,
                               what=f"{name} rising through {ready_level:.3f} V")
     return loss, back, ready
+
+
+def turn_on(t, drain, level, start, stop):
+    """The drain's first fall through level in start..stop.
+
+    A drain that is below level at start and at stop without falling through it in between has been on
+    throughout, and gives start.
+    """
+    falls = wf.crossings(t, drain, level, "fall")
+    falls = falls[(falls > start) & (falls <= stop)]
+    if falls.size:
+        return float(falls[0])
+    if np.interp(start, t, drain) < level and np.interp(stop, t, drain) < level:
+        return float(start)
+    raise wf.MeasureError(f"drain not through {level:.2f} V and on by {stop * 1e6:.2f} us")
+
+
+def relapse(t, drain, level, start, stop):
+    """Times the drain rises back through level between the turn-on in start..stop and stop."""
+    on = turn_on(t, drain, level, start, stop)
+    rises = wf.crossings(t, drain, level, "rise")
+    return int(np.count_nonzero((rises > on) & (rises <= stop)))
 
 
 def settled_after(t, value, low, high, start, what):
@@ -72,7 +108,7 @@ def vh_pin_average(t, vh_pin, phi, drain, start, stop):
     return float(np.max(np.abs(averaged[np.isfinite(averaged)])))
 
 
-def sequence_figures(waves, lost):
+def sequence_figures(waves, lost, sagged=False):
     t = vector(waves, "time")
     vs, vh, vbat = vector(waves, "vs"), vector(waves, "vh"), vector(waves, "vbat")
     drain, fsen = vector(waves, "drain"), vector(waves, "v(xdut.fsen)")
@@ -83,23 +119,23 @@ def sequence_figures(waves, lost):
     supply = vs if lost == "vs" else vh
     loss, back, ready = supply_events(t, supply, lost)
     in_high = float(command[0]) > 0.5 * float(vs[0])
-    rail = float(np.interp(loss, t, vbat))
-    window = (back - WINDOW_SPAN, back)
+    on_level = wf.turn_on_level(float(np.interp(loss, t, vbat)))
+    # with IN high the driver may keep the switch on from VH, unless VH is gone
+    regulated = not in_high or (lost == "vh" and not sagged)
     figures = Figures()
 
+    def window():
+        """From the settle limit after the loss until the return."""
+        start = loss + SETTLE_LIMIT
+        if back - start < WINDOW_SPAN * (1 - 1e-6):
+            raise wf.MeasureError(f"the return {(back - loss) * 1e6:.2f} us after the loss leaves under "
+                                  f"{WINDOW_SPAN * 1e6:g} us after the {SETTLE_LIMIT * 1e6:g} us settle limit")
+        return start, back
+
     # switch on after the loss, and held on until the return
+    figures.add("t_on_us", lambda: (turn_on(t, drain, on_level, loss, back) - loss) * 1e6)
+    figures.add("relapse_count", lambda: relapse(t, drain, on_level, loss, back))
     if lost == "vs":
-        on_level = 0.5 * (rail + DRAIN_HIGH)
-
-        def on_time():
-            if np.interp(loss, t, drain) < on_level:
-                return 0.0
-            turn_on = wf.first_crossing(t, drain, on_level, "fall", after=loss,
-                                        what=f"drain falling through {on_level:.2f} V")
-            if turn_on > back:
-                raise wf.MeasureError("switch not on before VS returns")
-            return (turn_on - loss) * 1e6
-
         def held_from():
             """The drain first below 1.9 V after the loss; the turn-on level lies above it."""
             if np.interp(loss, t, drain) < DRAIN_HIGH:
@@ -110,18 +146,17 @@ def sequence_figures(waves, lost):
                 raise wf.MeasureError("drain not below 1.9 V before VS returns")
             return start
 
-        figures.add("t_on_us", on_time)
         figures.add("vd_peak_v", lambda: wf.window(t, drain, held_from(), back).max())
-    else:
+    if regulated:
         figures.add("t_settle_us", lambda: (wf.last_outside(t, drain, DRAIN_LOW, DRAIN_HIGH, loss, back)
                                             - loss) * 1e6)
 
     # window before the return
-    figures.add("vd_min_v", lambda: wf.window(t, drain, *window).min())
-    figures.add("vd_max_v", lambda: wf.window(t, drain, *window).max())
-    figures.add("ripple_mv", lambda: np.ptp(wf.window(t, drain, *window)) * 1e3)
-    if lost == "vs":
-        figures.add("i_vh_ua", lambda: vh_pin_average(t, -vh_source, phi, drain, *window) * 1e6)
+    figures.add("vd_min_v", lambda: wf.window(t, drain, *window()).min())
+    figures.add("vd_max_v", lambda: wf.window(t, drain, *window()).max())
+    figures.add("ripple_mv", lambda: np.ptp(wf.window(t, drain, *window())) * 1e3)
+    if lost == "vs" or sagged:
+        figures.add("i_vh_ua", lambda: vh_pin_average(t, -vh_source, phi, drain, *window()) * 1e6)
 
     # return: the switch follows IN and FSEN is low
     if in_high:
@@ -147,12 +182,29 @@ def sequence_figures(waves, lost):
     return figures
 
 
-def slow_high_figures(waves):
-    t, drain = vector(waves, "time"), vector(waves, "drain")
+def slow_figures(waves, in_high):
+    t, vs, vbat, drain = (vector(waves, name) for name in ("time", "vs", "vbat", "drain"))
+    loss = wf.first_crossing(t, vs, SLOW_LOSS_LEVEL, "fall", what=f"VS falling through {SLOW_LOSS_LEVEL} V")
+    on_level = wf.turn_on_level(float(np.interp(loss, t, vbat)))
+    start, end = float(t[0]), float(t[-1])
     figures = Figures()
-    figures.add("t_high_us", lambda: wf.time_above(t, drain, DRAIN_HIGH) * 1e6)
-    figures.add("vd_min_v", lambda: wf.window(t, drain, t[-1] - SETTLED_SPAN, t[-1]).min())
-    figures.add("vd_max_v", lambda: wf.window(t, drain, t[-1] - SETTLED_SPAN, t[-1]).max())
+
+    if in_high:
+        figures.add("t_high_us", lambda: wf.time_above(t, drain, DRAIN_HIGH) * 1e6)
+    else:
+        def on_time():
+            # a switch already on when VS passes 0.4 V has no delay left to count
+            if np.interp(loss, t, drain) < on_level:
+                return 0.0
+            return (wf.first_crossing(t, drain, on_level, "fall", after=loss,
+                                      what=f"drain falling through {on_level:.2f} V") - loss) * 1e6
+
+        figures.add("t_on_us", on_time)
+        figures.add("vs_at_on_v", lambda: np.interp(turn_on(t, drain, on_level, start, end), t, vs))
+    figures.add("relapse_count", lambda: relapse(t, drain, on_level, start, end))
+
+    figures.add("vd_min_v", lambda: wf.window(t, drain, end - SETTLED_SPAN, end).min())
+    figures.add("vd_max_v", lambda: wf.window(t, drain, end - SETTLED_SPAN, end).max())
     return figures
 
 
@@ -161,12 +213,18 @@ def figures_of(bench, waves):
         return sequence_figures(waves, "vs")
     if bench == "vh_loss":
         return sequence_figures(waves, "vh")
-    return slow_high_figures(waves)
+    if bench == "vh_sag":
+        return sequence_figures(waves, "vh", sagged=True)
+    if bench == "slow_loss":
+        return slow_figures(waves, in_high=False)
+    if bench == "slow_loss_high":
+        return slow_figures(waves, in_high=True)
+    raise wf.MeasureError(f"no bench {bench}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["vs_loss", "vh_loss", "slow_loss_high"])
+    parser.add_argument("bench", choices=["vs_loss", "vh_loss", "vh_sag", "slow_loss", "slow_loss_high"])
     parser.add_argument("path", nargs="?", help="wrdata file (default: sequence.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     path = args.path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sequence.txt")

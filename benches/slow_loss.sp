@@ -44,36 +44,12 @@ Xdut in vs vh drain pgnd vss towdrive
 .include build/device_save.inc
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
-let t_loss = -1
-let t_on = -1
-let drain_at_loss = -1
-let vs_at_on = -1
-let vd_min = -1
-let vd_max = -1
-let on_level = (v(vbat)[0] + 1.9) / 2
-let t_end = time[length(time) - 1]
-let window_start = t_end - 15e-6
-meas tran t_loss when v(vs)=0.4 fall=1
-meas tran t_on when v(drain)=$&on_level fall=1
-meas tran drain_at_loss find v(drain) at=$&t_loss
-meas tran vs_at_on find v(vs) at=$&t_on
-meas tran vd_min min v(drain) from=$&window_start to=$&t_end
-meas tran vd_max max v(drain) from=$&window_start to=$&t_end
-if (t_loss <= 0) or (t_on <= 0) or (drain_at_loss < 0) or (vs_at_on < 0) or (vd_min <= 0) or (vd_max <= 0)
-  echo "slow_loss: a figure was not measured"
-  quit 1
-end
-* a switch already on when VS passes 0.4 V has no delay left to count
-let t_on_us = 0
-if drain_at_loss > on_level
-  let t_on_us = (t_on - t_loss) * 1e6
-end
-echo "t_on_us = $&t_on_us"
-echo "vs_at_on_v = $&vs_at_on"
-echo "vd_min_v = $&vd_min"
-echo "vd_max_v = $&vd_max"
 .include build/device_check.inc
+linearize
+wrdata sequence.txt v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(xdut.fsen)
 quit 0
 .endc
 .end

@@ -7,9 +7,9 @@
 .include cells/pump.spice
 .include cells/regulator.spice
 .include cells/switch.spice
-* The window before the return, 34 us to 44 us, starts about 5 us after the released failsafe_low has
-* settled at slow_cold. The run ends 15 us after the VH rise, so the device check's last 10 us see
-* where the rise has left every node.
-.param in_before=1 vs_lost=0 vh_lost=1 t_loss=5u t_return=44u tstop=60u step_limit=2n
+* The window before the return starts 40 us after VH falls through 50%, where the settle row has every
+* corner settled, and lasts 10 us. The run ends 15 us after the VH rise, so the device check's last
+* 10 us see where the rise has left every node.
+.param in_before=1 vs_low={vdd} vh_low=0 t_loss=5u t_return=55.5u tstop=71.5u step_limit=2n
 .include benches/sequence.inc
 .end

@@ -1,0 +1,13 @@
+* vh_sag: VH sags to 1.65 V and hangs there, VS present, then returns
+.include cells/towdrive.spice
+.include cells/level_shifter.spice
+.include cells/driver.spice
+.include cells/bias.spice
+.include cells/ring.spice
+.include cells/pump.spice
+.include cells/regulator.spice
+.include cells/switch.spice
+* 1.65 V lies 0.15 V under the lowest VH detect level that the detect rows allow. Times as in vh_loss.
+.param in_before=0 vs_low={vdd} vh_low=1.65 t_loss=5u t_return=55.5u tstop=71.5u step_limit=2n
+.include benches/sequence.inc
+.end
