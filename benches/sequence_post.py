@@ -17,6 +17,8 @@ WINDOW_SPAN = 10e-6
 RANGE_MIN = {"vs": 1.08, "vh": 3.0}
 SMALLEST_DROP = 0.25
 RETURN_SHARE = 0.01
+# more than half the 150 mV ripple limit, so that ripple on the falling edge is no relapse
+RELAPSE_MARGIN = 0.1
 DRAIN_ON_MAX = 0.4
 DRAIN_OFF_SHARE = 0.9
 FSEN_LOW_SHARE = 0.1
@@ -83,10 +85,28 @@ def turn_on(t, drain, level, start, stop):
 
 
 def relapse(t, drain, level, start, stop):
-    """Times the drain rises back through level between the turn-on in start..stop and stop."""
+    """Times the drain rises back through level up to stop, after the turn-on in start..stop.
+
+    A rise counts only once the drain has fallen RELAPSE_MARGIN under the level since the turn-on or the
+    last rise that counted, so a slow edge with ripple on it counts once.
+    """
     on = turn_on(t, drain, level, start, stop)
+    low = level - RELAPSE_MARGIN
+    arms = wf.crossings(t, drain, low, "fall")
     rises = wf.crossings(t, drain, level, "rise")
-    return int(np.count_nonzero((rises > on) & (rises <= stop)))
+    armed = np.interp(on, t, drain) < low
+    if not armed and not np.any((arms > on) & (arms <= stop)):
+        raise wf.MeasureError(f"drain not below {low:.2f} V by {stop * 1e6:.2f} us")
+    events = sorted([(time, "arm") for time in arms if on < time <= stop]
+                    + [(time, "rise") for time in rises if on < time <= stop])
+    count = 0
+    for _, kind in events:
+        if kind == "arm":
+            armed = True
+        elif armed:
+            count += 1
+            armed = False
+    return count
 
 
 def settled_after(t, value, low, high, start, what):

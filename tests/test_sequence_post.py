@@ -122,6 +122,36 @@ def test_relapse_counts_each_rise_back(rises):
     assert sp.figures_of("vs_loss", waves).values["relapse_count"] == 0
 
 
+def test_ripple_on_the_falling_edge_is_no_relapse():
+    waves = vs_loss_waves(in_high=False)
+    time, drain = waves["time"], waves["v(drain)"]
+    falling = (time > 17.5e-6) & (time < 21.5e-6)
+    drain[falling] = 3.3 - (3.3 - 1.6) * (time[falling] - 17.5e-6) / 4e-6
+    # a 40 ns ripple crest 10 mV over 2.6 V just after the fall passes it
+    crossing = 17.5e-6 + 4e-6 * 0.7 / 1.7
+    drain[(time > crossing + 20e-9) & (time < crossing + 60e-9)] = 2.61
+    assert wf.crossings(time[time < 30e-6], drain[time < 30e-6], 2.6, "rise").size == 1
+    assert sp.figures_of("vs_loss", waves).values["relapse_count"] == 0
+    # the same drain going back over the level after falling 0.2 V under it counts, and so does a
+    # second time, but a crest on the way down from the first does not
+    drain[(time > 19.5e-6) & (time < 20e-6)] = 2.7
+    assert sp.figures_of("vs_loss", waves).values["relapse_count"] == 1
+    drain[(time >= 20e-6) & (time < 20.04e-6)] = 2.58
+    drain[(time >= 20.04e-6) & (time < 20.08e-6)] = 2.61
+    assert sp.figures_of("vs_loss", waves).values["relapse_count"] == 1
+    drain[(time > 20.6e-6) & (time < 20.8e-6)] = 2.7
+    assert sp.figures_of("vs_loss", waves).values["relapse_count"] == 2
+
+
+def test_drain_that_hovers_at_the_turn_on_level_fails():
+    waves = vs_loss_waves(in_high=False, t_on=55e-6)
+    time = waves["time"]
+    waves["v(drain)"][(time > 20e-6) & (time < RETURN_START + 2e-6)] = 2.55
+    figures = sp.figures_of("vs_loss", waves)
+    assert figures.values["t_on_us"] == pytest.approx(14.5, abs=0.01)
+    assert any(error.startswith("relapse_count: drain not below 2.50 V") for error in figures.errors)
+
+
 def test_relapse_that_lasts_until_the_return_counts():
     waves = vs_loss_waves(in_high=False)
     time = waves["time"]
