@@ -13,7 +13,8 @@ from failsafe_post import vector  # noqa: E402
 
 DRAIN_LOW, DRAIN_HIGH = 1.3, 1.9
 SETTLE_LIMIT = 40e-6
-WINDOW_SPAN = 10e-6
+# at least seven periods of the slowest ring and one of the regulation loop
+WINDOW_SPAN = 5e-6
 RANGE_MIN = {"vs": 1.08, "vh": 3.0}
 SMALLEST_DROP = 0.25
 RETURN_SHARE = 0.01

@@ -8,8 +8,8 @@
 .include cells/regulator.spice
 .include cells/switch.spice
 * The window before the return starts 40 us after VH falls through 50%, where the settle row has every
-* corner settled, and lasts 10 us. The run ends 15 us after the VH rise, so the device check's last
+* corner settled, and lasts 5 us. The run ends 15 us after the VH rise, so the device check's last
 * 10 us see where the rise has left every node.
-.param in_before=1 vs_low={vdd} vh_low=0 t_loss=5u t_return=55.5u tstop=71.5u step_limit=2n
+.param in_before=1 vs_low={vdd} vh_low=0 t_loss=5u t_return=50.5u tstop=66.5u step_limit=2n
 .include benches/sequence.inc
 .end

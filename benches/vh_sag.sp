@@ -8,6 +8,6 @@
 .include cells/regulator.spice
 .include cells/switch.spice
 * 1.65 V lies 0.15 V under the lowest VH detect level that the detect rows allow. Times as in vh_loss.
-.param in_before=0 vs_low={vdd} vh_low=1.65 t_loss=5u t_return=55.5u tstop=71.5u step_limit=2n
+.param in_before=0 vs_low={vdd} vh_low=1.65 t_loss=5u t_return=50.5u tstop=66.5u step_limit=2n
 .include benches/sequence.inc
 .end

@@ -8,7 +8,7 @@
 .include cells/regulator.spice
 .include cells/switch.spice
 * The window before the return starts 40 us after VS falls through 50%, where the settle row has every
-* corner settled, and lasts 10 us. The run ends 15 us after the VS rise.
-.param in_before=1 vs_low=0 vh_low={vh} t_loss=5u t_return=55.5u tstop=71.5u step_limit=2n
+* corner settled, and lasts 5 us. The run ends 15 us after the VS rise.
+.param in_before=1 vs_low=0 vh_low={vh} t_loss=5u t_return=50.5u tstop=66.5u step_limit=2n
 .include benches/sequence.inc
 .end

@@ -5,7 +5,7 @@ import sequence_post as sp
 import waveforms as wf
 
 STEP = 2e-9
-LOSS_START, RETURN_START, STOP = 5e-6, 55.5e-6, 71.5e-6
+LOSS_START, RETURN_START, STOP = 5e-6, 50.5e-6, 66.5e-6
 LOSS = LOSS_START + 0.5e-6
 SAG = 1.65
 
@@ -40,7 +40,7 @@ def vs_loss_waves(in_high, t_on=12e-6, drain_follow=2e-6, fsen_low=1e-6, vh_curr
         fsen = np.where((time > LOSS + 3e-6) & (time < ready + fsen_low), drain, 0)
     # the ring's switching spikes through the VH source only while the ring runs
     spikes = 0.0 if in_high else 5e-6 * np.sin(2 * np.pi * 2e6 * time)
-    vh_pin = np.where(time < 50e-6, vh_current[0], vh_current[1]) + spikes
+    vh_pin = np.where(time < 48e-6, vh_current[0], vh_current[1]) + spikes
     vh_pin[time > back + 1e-6] = 1.5e-9
     return {"time": time, "v(vs)": vs, "v(vh)": np.full_like(time, 3.3), "v(vbat)": np.full_like(time, 3.3),
             "v(drain)": drain, "v(xdut.gate)": 0 * time, "v(in)": vs * in_high, "v(xdut.fsen)": fsen,
@@ -62,7 +62,7 @@ def test_vs_loss_in_low_known_answer():
     assert result["t_settle_us"] == pytest.approx(20.5, abs=0.01)
     assert result["relapse_count"] == 0
     assert result["vd_peak_v"] == pytest.approx(1.75, abs=1e-6)
-    # window from 45.5 us, 40 us after VS falls through 50%, to 55.51 us, VS rising back through 1%
+    # window from 45.5 us, 40 us after VS falls through 50%, to 50.51 us, VS rising back through 1%
     assert result["vd_min_v"] == pytest.approx(1.58, abs=1e-4)
     assert result["vd_max_v"] == pytest.approx(1.62, abs=1e-4)
     assert result["ripple_mv"] == pytest.approx(40, abs=0.1)
@@ -155,7 +155,7 @@ def test_drain_that_hovers_at_the_turn_on_level_fails():
 def test_relapse_that_lasts_until_the_return_counts():
     waves = vs_loss_waves(in_high=False)
     time = waves["time"]
-    waves["v(drain)"][(time > 50e-6) & (time < RETURN_START + 3e-6)] = 3.3
+    waves["v(drain)"][(time > 48e-6) & (time < RETURN_START + 3e-6)] = 3.3
     figures = sp.figures_of("vs_loss", waves)
     assert figures.values["relapse_count"] == 1
     assert figures.values["t_on_us"] == pytest.approx(12.0, abs=0.01)
@@ -180,8 +180,8 @@ def test_vs_loss_in_high_fully_on():
     assert result["relapse_count"] == 0
     assert "t_settle_us" not in result
     assert result["vd_min_v"] == result["vd_max_v"] == pytest.approx(0.3)
-    # no ring, so the mean over the window, 45.5 us to 55.51 us
-    assert result["i_vh_ua"] == pytest.approx((4.5 * 0.2 + 5.51 * 0.5) / 10.01, abs=1e-4)
+    # no ring, so the mean over the window, 45.5 us to 50.51 us
+    assert result["i_vh_ua"] == pytest.approx((2.5 * 0.2 + 2.51 * 0.5) / 5.01, abs=1e-4)
     assert result["t_follow_us"] == 0
     # IN high: the switch channel's 30 mA in PGND is left out
     assert result["i_static_na"] == pytest.approx(3.0, rel=1e-6)
@@ -219,7 +219,7 @@ def test_vs_loss_never_on_fails_and_keeps_the_rest():
 def test_vs_loss_unsettled_drain_fails():
     waves = vs_loss_waves(in_high=False)
     time = waves["time"]
-    waves["v(drain)"][(time > 54e-6) & (time < RETURN_START + 0.5e-6)] = 1.25
+    waves["v(drain)"][(time > 49e-6) & (time < RETURN_START + 0.5e-6)] = 1.25
     figures = sp.figures_of("vs_loss", waves)
     assert any(error.startswith("t_settle_us") for error in figures.errors)
 
@@ -238,7 +238,7 @@ def vh_loss_waves(settle=15e-6, dip_first=True, handover=3.3):
     drain[time >= ready + 3e-6] = 0.3
     # undershoot below the window 2 us after the turn-on
     drain[(time > LOSS + settle + 1e-6) & (time < LOSS + settle + 2e-6)] = 1.2
-    dip, bump = (47e-6, 51e-6) if dip_first else (51e-6, 47e-6)
+    dip, bump = (46.5e-6, 49e-6) if dip_first else (49e-6, 46.5e-6)
     drain[(time > dip) & (time < dip + 0.1e-6)] = 1.45
     drain[(time > bump) & (time < bump + 0.1e-6)] = 1.75
     fsen = np.where((time > LOSS + 4e-6) & (time < ready + 0.5e-6), drain, 0)
@@ -289,15 +289,15 @@ def vh_sag_waves(in_high, turn_on=20e-6, late=(1.7, 1.8), vh_current=(0.3e-6, 0.
         # held on from the low VH, the drain following GATE = VH from 0.3 V to 1 V and back, with two
         # late bumps
         drain = 1.0 - 0.7 * (vh - vh_low) / (3.3 - vh_low)
-        drain[(time > 48e-6) & (time < 48.1e-6)] = late[0]
-        drain[(time > 52e-6) & (time < 52.1e-6)] = late[1]
+        drain[(time > 47e-6) & (time < 47.1e-6)] = late[0]
+        drain[(time > 49e-6) & (time < 49.1e-6)] = late[1]
         phi = 0 * time
     else:
         drain = np.where(on, 1.6 + 0.03 * np.sin(2 * np.pi * 2e6 * time), 3.3)
         drain[(time > LOSS + turn_on + 2e-6) & (time < LOSS + turn_on + 4e-6) & on] = 1.25
         phi = np.where(on, ring(time, drain), 0)
     fsen = np.where(on & ~np.full_like(time, in_high, dtype=bool), drain, 0)
-    vh_pin = np.where(time < 50e-6, vh_current[0], vh_current[1])
+    vh_pin = np.where(time < 48e-6, vh_current[0], vh_current[1])
     return {"time": time, "v(vs)": np.full_like(time, 1.2), "v(vh)": vh, "v(vbat)": np.full_like(time, 3.3),
             "v(drain)": drain, "v(in)": np.full_like(time, 1.2 * in_high), "v(xdut.fsen)": fsen,
             "v(xdut.phi)": phi, "i(vvss)": np.full_like(time, 1e-9),
@@ -309,11 +309,11 @@ def test_sag_events_are_halfway_down_and_one_percent_back():
     time = np.arange(0, STOP, STEP)
     loss, back, ready = sp.supply_events(time, ramp_supply(time, 3.3, low=SAG), "vh")
     assert loss == pytest.approx(5.5e-6, abs=1e-9)
-    assert back == pytest.approx(55.51e-6, abs=1e-9)
+    assert back == pytest.approx(50.51e-6, abs=1e-9)
     assert ready == pytest.approx(RETURN_START + 1e-6 * 1.35 / 1.65, abs=1e-9)
     # a full loss gives the 50% and 1% points
     loss, back, _ = sp.supply_events(time, ramp_supply(time, 1.2), "vs")
-    assert (loss, back) == (pytest.approx(5.5e-6, abs=1e-9), pytest.approx(55.51e-6, abs=1e-9))
+    assert (loss, back) == (pytest.approx(5.5e-6, abs=1e-9), pytest.approx(50.51e-6, abs=1e-9))
 
 
 def test_supply_that_hardly_drops_fails():
@@ -347,8 +347,8 @@ def test_vh_sag_in_high_late_drain_worst_in_either_order(late):
     assert result["t_on_us"] == 0
     assert result["relapse_count"] == 0
     assert "t_settle_us" not in result
-    # no ring: the mean over 45.5 us to 55.51 us
-    assert result["i_vh_ua"] == pytest.approx((4.5 * 0.3 + 5.51 * 0.6) / 10.01, abs=1e-4)
+    # no ring: the mean over 45.5 us to 50.51 us
+    assert result["i_vh_ua"] == pytest.approx((2.5 * 0.3 + 2.51 * 0.6) / 5.01, abs=1e-4)
     # drain below 0.4 V once VH passes 1.65 + 1.65 * 6 / 7 V, 0.064 V over 3.0 V
     assert result["t_drain_follow_us"] == pytest.approx(0.0643 / 1.65, abs=2e-3)
 
