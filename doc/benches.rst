@@ -51,6 +51,30 @@ said otherwise.
      - largest ring-period average of the current into the VH pin, from 2 us after the loss. The average
        shows a DC path into VH and drops switching spikes through the 1 ohm source.
 
+Turn-on and relapse
+-------------------
+
+The switch counts as on while DRAIN is below the turn-on level, the midpoint of VBAT and 1.9 V (2.6 V
+at typical), which ``turn_on_level`` in ``benches/waveforms.py`` holds for both post scripts. In the
+supply-sequence benches the turn-on is DRAIN's first fall through that level after the loss. A drain
+that is already below the level at the loss and still below it at the return, without falling through
+it in between, has been on throughout, and its turn-on is the loss itself. That is the IN-high case
+where the driver holds the switch on from VH. A drain that is above the level at the return, or never
+falls through it, gives no turn-on, and every figure that needs one fails.
+
+relapse_count is the number of times DRAIN rises back through the turn-on level after the turn-on, until
+the lost supply starts to return (until the end of the run in the slow decays). Its rows allow 0. A rise
+counts only once DRAIN has fallen 0.1 V under the level since the turn-on or since the last rise that
+counted. That is more than half the 150 mV ripple limit, so ripple on a falling edge is not taken for a
+relapse. The vs_loss run at fast_hot with IN low shows why. Its drain falls to 2.22 V, climbs back to
+VBAT and falls again, and a ripple crest lifts it back over the level on that second fall by 0.4 mV for
+about 2 ns, which without the margin would count twice. We count crossings rather than read the highest
+drain after the turn-on, because a drain that falls steadily through the level has its highest later
+sample just under the level. Such a figure read 0.000 and 0.001 V under the level in slow_loss at
+typical and slow_cold, and it would show no margin in any run. A drain that falls part way, climbs back
+to VBAT and only then regulates counts 1, and so does one that goes back above the level and stays
+there. A drain that never gets 0.1 V under the level gives no figure.
+
 Slow supply loss (slow_loss)
 ----------------------------
 
@@ -60,7 +84,8 @@ gone. The run ends 60 us after VS falls through 0.4 V, and uses a 5 ns step limi
 are a delay and a settled level, not ripple. At typical and slow_cold a 5 ns run (``signoff sim``,
 extracted core, commit b67537d with the 5 ns step) read the settled drain within 0.5 mV of the 2 ns runs of the first
 clean-clone CI run of 18c3325, in about 60% of their time. The two commits differ by the pump's
-stage-driver order and the VHB capacitor, neither of which sets the settled drain.
+stage-driver order and the VHB capacitor, neither of which sets the settled drain. The deck writes
+its waveforms on a 5 ns grid and ``benches/sequence_post.py`` takes the figures from them.
 
 .. list-table::
    :header-rows: 1
@@ -72,19 +97,33 @@ stage-driver order and the VHB capacitor, neither of which sets the settled drai
        when DRAIN is already below that level as VS passes 0.4 V
    * - vs_at_on_v
      - VS at the moment DRAIN first falls through that level
+   * - relapse_count
+     - rises of DRAIN back through the turn-on level after its first fall, to the end of the run
    * - vd_min_v, vd_max_v
      - lowest and highest DRAIN over the last 15 us of the run
 
-One supply lost and returned (vs_loss, vh_loss)
------------------------------------------------
+One supply lost or sagged and returned (vs_loss, vh_loss, vh_sag)
+-----------------------------------------------------------------
 
-These two benches share ``benches/sequence.inc``. They start from the same standby operating point as
-the failsafe benches, with the same ``.nodeset`` and ``.ic``. One supply falls to 0 in 1 us at 5 us
-while the other stays at its corner level, and it comes back in 1 us from 44 us, so one run covers a
-loss and the return that follows it. The run ends at 60 us with a 2 ns step limit (the deck parameter
-``step_limit``), as in the failsafe benches, and ``benches/sequence_post.py`` takes the figures from
-waveforms written on a 4 ns grid. The window before the return, 34 us to 44 us, lies about 5 us after the released failsafe_low
-has settled at slow_cold.
+These three benches share ``benches/sequence.inc``. They start from the same standby operating point
+as the failsafe benches, with the same ``.nodeset`` and ``.ic``. One supply falls in 1 us at 5 us to
+the level that the deck sets (``vs_low`` or ``vh_low``) while the other stays at its corner level, and
+it comes back in 1 us from 50.5 us, so one run covers a loss and the return that follows it. The run
+ends at 66.5 us with a 2 ns step limit (the deck parameter ``step_limit``), as in the failsafe benches,
+and ``benches/sequence_post.py`` takes the figures from waveforms written on a 4 ns grid.
+
+The loss is the supply falling halfway to its lowest level (50% for a supply lost to 0), and the
+return starts where it rises back through 1% of its drop. The return is read that close to the
+bottom because with IN high a sagged VH drives GATE directly, and the drain follows VH as soon as it
+moves. The window before the return runs from 40 us after the loss, where every corner that meets its
+settle row has settled, to the return, which leaves 5.01 us. An earlier window of 34 to 44 us caught
+the settling tail at fast_hot, where vs_loss read a ripple of 116.6 mV and an undershoot as its lowest
+drain. Five microseconds hold at least seven periods of the slowest ring and more than one period of
+the regulation loop, and the post script fails the window figures when the return leaves less than
+that after the limit. The window was kept short because the regulated stretch is the costly part of
+a run. A vs_loss run at typical with IN low took 187 CPU seconds against 163 s for the earlier 60 us
+run, with both runs started together, and a 10 us window (a run of 71.5 us) took 185 s against 140 s in
+another such pair. Runs with IN high, where the switch stays on from VH, take about 100 s.
 
 ``vs_loss`` loses VS with VH present, and runs with IN low and with IN high before the loss (the
 parameter ``in_before``). With IN high the driver may instead hold the switch fully on from VH, so the
@@ -93,24 +132,33 @@ hold the window to 1.3 to 1.9 V with IN low only. ``vh_loss`` loses VH with VS p
 where only the drain-fed section can hold the switch on. Its VH rise is also the edge that the device
 rows check for kicks above DRAIN, and the run's last 10 us start 5 us after it.
 
+``vh_sag`` lets VH sag to 1.65 V with VS present and hang there, 0.15 V under the lowest VH detect
+level that the detect rows allow, with IN low and with IN high. With IN low the drain-fed section must
+turn the switch on and regulate. With IN high the driver may keep GATE at the low VH as long as that
+holds DRAIN at 1.9 V or less, and otherwise the drain-fed section must take over. Its rows therefore
+hold the window to 1.3 to 1.9 V with IN low and to at most 1.9 V with IN high. The current into
+the VH pin is held to 1 uA with either input, as in vs_loss.
+
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Definition
-   * - t_on_us (vs_loss)
-     - from VS falling through 50% to DRAIN first below the midpoint of VBAT and 1.9 V, or 0 when it is
-       already below that level
+   * - t_on_us
+     - from the loss to the turn-on, so 0 for a switch that stays on from VH
+   * - relapse_count
+     - rises of DRAIN back through the turn-on level after the turn-on, until the return starts
    * - vd_peak_v (vs_loss)
      - highest DRAIN from its first fall below 1.9 V (or from the loss, when it is already below) until
-       VS rises back through 10%, so a drain that climbs back over 1.9 V while VS is away fails
-   * - t_settle_us (vh_loss)
-     - from VH falling through 50% to the last time DRAIN is outside 1.3 to 1.9 V before VH returns
+       the return starts, so a drain that climbs back over 1.9 V while VS is away fails
+   * - t_settle_us
+     - from the loss to the last time DRAIN is outside 1.3 to 1.9 V before the return. It is made where
+       the drain must regulate, which is with IN low and in vh_loss, and not where the switch may be
+       held on from VH (vs_loss and vh_sag with IN high).
    * - vd_min_v, vd_max_v, ripple_mv
-     - lowest and highest DRAIN in the 10 us before the supply rises back through 10%, and their
-       difference
-   * - i_vh_ua (vs_loss)
-     - current into the VH pin averaged over one ring period, largest magnitude in the same window. With
+     - lowest and highest DRAIN in the window, and their difference
+   * - i_vh_ua (vs_loss, vh_sag)
+     - current into the VH pin averaged over one ring period, largest magnitude in the window. With
        no ring running (switch held on from VH) it is the mean over the window.
    * - t_drain_follow_us, t_fsen_low_us, t_follow_us
      - from the returning supply reaching its range minimum (VS 1.08 V, VH 3.0 V) until DRAIN stays
@@ -136,6 +184,9 @@ of runs.
    * - t_high_us
      - total time that DRAIN spends above 1.9 V over the whole run, each crossing interpolated. The run
        starts 5 us before the decay with the switch on, so this counts from the start of the decay.
+   * - relapse_count
+     - rises of DRAIN back through the turn-on level after its first fall, to the end of the run. A
+       drain that never rises above the level has been on throughout and counts 0.
    * - vd_min_v, vd_max_v
      - lowest and highest DRAIN over the last 15 us of the run
 
@@ -193,7 +244,7 @@ Device terminal voltages
 ------------------------
 
 Every whole-circuit bench (failsafe_low, failsafe_high, switching, standby, slow_loss, slow_loss_high,
-vs_loss and vh_loss) checks the voltages across every MOS device of the circuit. For each device we take
+vs_loss, vh_loss and vh_sag) checks the voltages across every MOS device of the circuit. For each device we take
 the largest magnitude of Vgs, Vgd and Vds and of the gate, drain and source to the bulk (the n-well of a
 PMOS), at the simulator's own time points, and the lowest level of every n-well against ground.
 
