@@ -2,6 +2,7 @@
 .include cells/towdrive.spice
 .include cells/level_shifter.spice
 .include cells/driver.spice
+.include cells/supply_monitor.spice
 .include cells/bias.spice
 .include cells/ring.spice
 .include cells/pump.spice
