@@ -10,6 +10,9 @@ XCL LIM VSS cap_cmim w=14u l=14u  ; 0.33 pF slows the limiter, so fewer pump cyc
 * LIM to a logic level
 XMQ1 LIMS PB DRAIN DRAIN sg13_hv_pmos w=4u l=4u  ; PB unit, caps the crowbar while LIM sits mid-rail
 XMQ2 LIMB LIM LIMS DRAIN sg13_hv_pmos w=1u l=0.5u  ; small switch under the PB unit
+* XMQH ties LIMS to LIM while FSEN is low, so XMQ2 sees no gate drive in normal mode. Held at DRAIN
+* instead, LIMS ran ahead of LIM (slowed by XCL) on a rising DRAIN and XMQ2 started the stages.
+XMQH LIMS FSEN LIM DRAIN sg13_hv_pmos w=0.5u l=0.5u  ; as XMLP
 XMQ3 LIMB LIM VSS VSS sg13_hv_nmos w=0.5u l=2u  ; weak, LIMB parks low with FSEN low
 XMQ4 STOP LIMB DRAIN DRAIN sg13_hv_pmos w=1u l=0.5u  ; minimum inverter, drives four gates
 XMQ5 STOP LIMB VSS VSS sg13_hv_nmos w=0.5u l=0.6u  ; half the PMOS
@@ -56,5 +59,12 @@ XMCV2 VSS VHI VSS VSS sg13_hv_nmos w=2u l=4u  ; second half
 * failsafe is still a few hundred nA.
 XMBP BG DRAIN VHI VHI sg13_hv_pmos w=0.5u l=2u  ; pull-up, on with IN high
 XMBQ BG GATE VHI VHI sg13_hv_pmos w=0.5u l=2u  ; same, on with IN low
+
+* X hold
+* In normal mode X sits between two off devices, and edges left it a fraction of a mV outside the
+* rails. XMXT ties it to VCP until BG falls. Grounded instead, X was kicked to -0.3 V by that fall.
+XMGN BGB BG VSS VSS sg13_hv_nmos w=0.5u l=0.6u  ; minimum, L 0.6 for a 3.6 V gate
+XMGP BGB BG VHI VHI sg13_hv_pmos w=0.5u l=0.5u  ; minimum, L 0.5 for a 3.6 V gate
+XMXT X BGB VCP VCP sg13_hv_pmos w=0.5u l=0.5u  ; as XMGP, off in failsafe with BGB at VHI
 
 .ends pump
