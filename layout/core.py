@@ -330,10 +330,10 @@ def draw_pump(devices_path):
     # rows: activ bottom y and the Metal2 tracks of the channel below, top track first
     rows = {
         "n": (0.0, ["VSS", "D1", "PHI", "STOP", "DRAIN", "T1", "T2", "LIM", "NB", "LIMB", "VCP", "PREF",
-                    "BG", "FSEN", "VHI"]),
+                    "BG", "FSEN", "VHI", "BGB"]),
         "p_drain": (10.0, ["DRAIN", "D1A", "PHI", "D1", "STOP", "LIM", "FSEN", "LIMS", "PB", "LIMB"]),
-        "p_vcp": (24.0, ["VCP", "T1", "T2", "LIM", "GATE", "PREF", "X"]),
-        "p_vhi": (33.0, ["VHI", "GATE", "VCP", "BG", "X", "DRAIN"]),
+        "p_vcp": (24.0, ["VCP", "T1", "T2", "LIM", "GATE", "PREF", "X", "BGB"]),
+        "p_vhi": (33.0, ["VHI", "GATE", "VCP", "BG", "X", "DRAIN", "BGB"]),
     }
     right_twin = {"D1": "D2", "PHI": "PHIB", "D1A": "D2A"}
     track_y = {}
@@ -346,7 +346,7 @@ def draw_pump(devices_path):
     # Metal3 risers between the channels and to the capacitors, STOP on the axis
     riser_x = {"STOP": 0.0, "PHI": -riser_pitch, "PHIB": riser_pitch, "T1": -5.0, "T2": 5.0,
                "D1": -7.0, "D2": 7.0}
-    for index, net in enumerate(["DRAIN", "VSS", "VCP", "LIM", "VHI"]):
+    for index, net in enumerate(["DRAIN", "VSS", "VCP", "LIM", "VHI", "BGB"]):
         riser_x[net] = -1.2 - index * riser_pitch
     for index, net in enumerate(["LIMB", "FSEN", "PREF", "BG", "GATE", "X"]):
         riser_x[net] = 1.2 + index * riser_pitch
@@ -401,6 +401,7 @@ def draw_pump(devices_path):
     x = device("n", "unit_n", x, ("LIM", "NB", "VSS"))
     x = device("n", "weak_n", x, ("VSS", "LIM", "LIMB"))
     x = device("n", "inverter_n", x, ("STOP", "LIMB", "VSS"))
+    x = device("n", "inverter_n", x, ("BGB", "BG", "VSS"))
     x = min(-10.8, gap - x) - gap
     for name, left, right in (("charge", ("T1", "T2", "DRAIN"), ("T2", "T1", "DRAIN")),
                               ("driver_n", ("D1", "STOP", "VSS"), ("D2", "STOP", "VSS")),
@@ -419,6 +420,7 @@ def draw_pump(devices_path):
     x = device("p_drain", "unit_p", x, ("DRAIN", "PB", "LIMS"))
     x = tap("p_drain", "ntap", x + 0.4, "DRAIN")
     x = device("p_drain", "hold_p", x, ("DRAIN", "FSEN", "LIM"))
+    x = device("p_drain", "hold_p", x, ("LIM", "FSEN", "LIMS"))
     x = min(-6.4, gap - x) - gap
     for left, right in ((("D1", "PHI", "D1A"), ("D2", "PHIB", "D2A")),
                         (("D1A", "STOP", "DRAIN"), ("D2A", "STOP", "DRAIN"))):
@@ -435,6 +437,7 @@ def draw_pump(devices_path):
     x = tap("p_vcp", "ntap", x + 0.4, "VCP")
     x = device("p_vcp", "unit_p", x, ("VCP", "PREF", "X"))
     x = device("p_vcp", "unit_p", x, ("X", "PREF", "VCP"))
+    x = device("p_vcp", "hold_p", x, ("VCP", "BGB", "X"))
     x = min(-9.5, gap - x) - gap - 1.18
     device("p_vcp", "transfer", x, ("T1", "T2", "VCP"))
     device("p_vcp", "transfer", x, ("T2", "T1", "VCP"), mirrored=True)
@@ -448,6 +451,7 @@ def draw_pump(devices_path):
     x = tap("p_vhi", "ntap", x + 0.4, "VHI")
     x = device("p_vhi", "blocking", x, ("X", "BG", "GATE"))
     x = device("p_vhi", "pull_up", x, ("BG", "GATE", "VHI"))
+    x = device("p_vhi", "hold_p", x, ("VHI", "BG", "BGB"))
     vhi_well = (-15.0, x - gap)
 
     # wells and thick oxide
