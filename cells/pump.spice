@@ -65,6 +65,7 @@ XMBQ BG GATE VHI VHI sg13_hv_pmos w=0.5u l=2u  ; same, on with IN low
 * rails. XMXT ties it to VCP until BG falls. Grounded instead, X was kicked to -0.3 V by that fall.
 XMGN BGB BG VSS VSS sg13_hv_nmos w=0.5u l=0.6u  ; minimum, L 0.6 for a 3.6 V gate
 XMGP BGB BG VHI VHI sg13_hv_pmos w=0.5u l=0.5u  ; minimum, L 0.5 for a 3.6 V gate
-XMXT X BGB VCP VCP sg13_hv_pmos w=0.5u l=0.5u  ; as XMGP, off in failsafe with BGB at VHI
+* XMXT is long and weak, because at 0.5 um the operating point with IN high did not converge at typical.
+XMXT X BGB VCP VCP sg13_hv_pmos w=0.5u l=2u  ; off in failsafe with BGB at VHI
 
 .ends pump

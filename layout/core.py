@@ -437,7 +437,7 @@ def draw_pump(devices_path):
     x = tap("p_vcp", "ntap", x + 0.4, "VCP")
     x = device("p_vcp", "unit_p", x, ("VCP", "PREF", "X"))
     x = device("p_vcp", "unit_p", x, ("X", "PREF", "VCP"))
-    x = device("p_vcp", "hold_p", x, ("VCP", "BGB", "X"))
+    x = device("p_vcp", "pull_up", x, ("VCP", "BGB", "X"))
     x = min(-9.5, gap - x) - gap - 1.18
     device("p_vcp", "transfer", x, ("T1", "T2", "VCP"))
     device("p_vcp", "transfer", x, ("T2", "T1", "VCP"), mirrored=True)
