@@ -132,6 +132,10 @@ through a blocking PMOS whose gate and n-well sit at the higher of VCP and GATE.
 pulled low by FSEN and held up by two 2 um long PMOS, one on DRAIN (on with IN high) and one on GATE (on
 with IN low). Two NMOS gate capacitors of about 20 fF each hold the well node VHI, which otherwise
 floats once GATE passes VCP less a threshold and was coupled up to 3.69 V by a rising GATE at fast_hot.
+In normal mode the mirror output X is tied to VCP by a long PMOS driven from an inverter of BG on VHI,
+and the limiter's middle node LIMS is tied to LIM by a PMOS on FSEN, so no edge can leave either one
+floating outside the rails. Both ties open in failsafe, as the design note "Pump: X and LIMS left above
+VBAT after edges" explains.
 
 The regulator steers four NB units between two 40 um by 1 um hv NMOS with about 10 kohm of degeneration.
 One side compares half of DRAIN, from an rppd divider with a bypass, with a reference made of a diode
@@ -140,7 +144,7 @@ GATE to PGND, drawn as two 60 um halves because one MIM device may not exceed 56
 (``doc/model.rst``) puts the loop's unity-gain frequency at 0.18 of the ring frequency at slow_cold, where
 the ring is slowest, and C_COMP was raised from 8 pF to get it below the plan's fifth.
 
-The whole circuit holds 188 MOS devices of its own (two of them shorted dummies beside the regulator's
+The whole circuit holds 192 MOS devices of its own (two of them shorted dummies beside the regulator's
 pair, and three used as gate capacitors in the pump), and the failsafe benches add four in the kit's
 input buffer. The plan no longer caps the count. It budgets CI's CPU time instead, and the README gives
 the CPU time that one run takes.
