@@ -214,12 +214,17 @@ with ``.nodeset`` on the standby levels.
 Supply detectors (detect)
 -------------------------
 
-``detect`` runs the bias alone, four copies side by side, each loaded by the NB and PB units of the
-other blocks, 0.1 pF on FSEN and 20 fF on HOLD. DRAIN comes from a source through 10 ohm. In two copies
-VS, then VH, ramps from its corner level to 0 over 200 us from 10 us and back over 200 us from 220 us,
-with the other supply present and DRAIN at VBAT. The other two copies repeat that, but DRAIN moves to
-1.6 V between 212 us and 216 us, with the core running, as it would once the drain regulates. The ramps
-are slow against the detectors, which answer within a few microseconds on their nanoamp currents.
+``detect`` runs the supply monitor with the bias, eight copies side by side, each loaded by the NB and
+PB units of the other blocks, 0.1 pF on FSEN and 20 fF on HOLD. DRAIN comes from a source through
+10 ohm. In two copies VS, then VH, ramps from its corner level to 0 over 200 us from 10 us and back
+over 200 us from 220 us, with the other supply present and DRAIN at VBAT. Two more copies repeat that,
+but DRAIN moves to 1.3 V between 212 us and 216 us, with the core running, as it would at the bottom
+of the regulation window. The ramps are slow against the detectors, which answer within a few
+microseconds on their nanoamp currents.
+
+A second run of the same deck measures the detect time. The last four copies start with both supplies
+at their range minimum (VS 1.08 V, VH 3.0 V), and one supply steps in 1 us, from 10 us, to 0.1 V under
+the level that the first run found at that corner, with DRAIN at VBAT or held at 1.9 V.
 
 .. list-table::
    :header-rows: 1
@@ -230,11 +235,18 @@ are slow against the detectors, which answer within a few microseconds on their 
      - the supply where HOLD falls through DRAIN/2, DRAIN at VBAT
    * - vs_rise_v, vh_rise_v
      - the supply where HOLD rises through DRAIN/2, printed twice, first with DRAIN at VBAT and then
-       with DRAIN at 1.6 V
+       with DRAIN at 1.3 V
+   * - vs_hysteresis_v, vh_hysteresis_v
+     - the lower of the two returns less the fall
+   * - vs_time_us, vh_time_us
+     - from the start of the step to HOLD through DRAIN/2, DRAIN at VBAT
+   * - vs_time_1v9_us, vh_time_1v9_us
+     - the same with DRAIN at 1.9 V
 
-The falls are only made from VBAT. A drain at 1.6 V with both supplies present and the core off does not
-occur, and the VS pull-up has almost no drive there. A HOLD edge that is not found ends the run with
-exit code 1. A run takes about 20 CPU seconds.
+The falls are only made from VBAT. A HOLD that never falls during a ramp prints the ramp's bottom (0 V)
+as its level, and one that never returns prints the ramp's top, so the row fails rather than the run.
+A missing return also sets that supply's hysteresis to 0. A step whose HOLD has not fallen 30 us after
+the step prints 30 us, a lower bound that fails both time rows. A run takes about 85 CPU seconds.
 
 Every whole-circuit bench sets ``rshunt=1e12``, 1 Tohm from every node to ground, which the standby
 operating point needs. That current returns to ground outside the VSS pin that the current

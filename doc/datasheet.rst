@@ -81,8 +81,10 @@ VBAT from 3.0 to 3.6 V and loads from 60 to 150 ohm.
 Electrical characteristics
 --------------------------
 
-The table below is written by ``doc/spec_table.py`` from the figures of the clean-clone CI run named in
-the README (``signoff run`` on each configuration inside ``make test``). In that run the ring, pump and
+The table below is written by ``doc/spec_table.py`` from the figures of the clean-clone CI run of
+d7779e3 (``signoff run`` on each configuration inside ``make test``). It predates the supply monitor and
+the vh_sag and detect-time rows, whose figures the README gives from a later run, because the generator
+stops on a row without a figure and vh_sag at slow_cold gives none. In that run the ring, pump and
 regulator were simulated from their extracted layout (Magic, capacitance only), and the level shifter,
 driver, bias and switch as schematics with estimated wire loads. "extracted core" marks those
 whole-circuit figures, and "extracted block" the drawn blocks' own rows on their layout alone. The

@@ -64,11 +64,11 @@ follower from DRAIN into NB. When the core runs, four NB units pull STX back to 
 capacitive kick, so no VS or VH edge can lift a node above DRAIN, and the start-up does not depend on
 how fast the supplies decay or how long the standby lasted.
 
-HOLD is the NOR of two detectors on DRAIN, so either supply missing starts the failsafe. The levels
-below are from the detect bench on the schematic bias at the three corners in the clean-clone CI run
-named in the README, falling with DRAIN at VBAT and returning with DRAIN at VBAT or regulated at 1.6 V.
-The VH detect level at slow_cold, 1.758 V, is under the 1.8 V that the detector must hold, and stays
-in signoff/pending.
+HOLD comes from the supply monitor (``cells/supply_monitor.spice``), the NOR of a VS detector and a
+VH detector on DRAIN, so either supply missing starts the failsafe. The devices are those that the bias
+held before this change. The levels below are from the detect bench at the three corners (schematic
+monitor and bias, run named in the README), falling with DRAIN at VBAT and returning with DRAIN at VBAT
+or at 1.3 V, the bottom of the regulation window.
 
 .. list-table::
    :header-rows: 1
@@ -76,35 +76,39 @@ in signoff/pending.
    * - Detector
      - Falls below
      - Returns above
-     - Hysteresis
+     - Detect time, DRAIN at VBAT
    * - VS
      - 0.528 to 0.638 V
-     - 0.614 to 0.885 V
-     - a switched input unit, and I_B/320 once the core runs
+     - 0.587 to 0.885 V, none at slow_cold with DRAIN at 1.3 V
+     - 1.06 to 1.42 us
    * - VH
      - 1.758 to 2.094 V
-     - 2.263 to 2.628 V
-     - a separate return comparator once the core runs
+     - 2.248 to 2.628 V, none at slow_cold with DRAIN at 1.3 V
+     - 2.94 us (fast_hot) to 9.40 us (slow_cold)
 
 The VS detector compares a narrow 15 um long NMOS on VS, at a current density where its Vgs moves
 little over corners, with a pull-up of a few nA through a 400 um long PMOS diode and a small PMOS on VS.
 The input NMOS was 70 um long at first, and as VS came back its channel charge lifted the floating node
 VP to 7.5 V in vs_loss at typical. The pull-up halves while VS is present, and that is most of what the
-detectors add to standby (the standby bench reads 9.8 nA at fast and 27 C, against 2.3 nA before them). The VH detector makes VH
-carry its pull-down through an NMOS on VH and two diodes, against a PMOS from DRAIN gated by VH, which
-costs nothing while VH is present. That standby path lets go about one volt under DRAIN. Once the core
-runs, a second comparator decides the return, with its gate one diode under VH and a current of I_B/2
-drawn from VH, so the return level holds at a regulated drain as well. The devices gated by VS or VH on
-the side of VSB and VHB are small, or sit behind a diode, because the channel charge of a long device on
-a falling supply pulled those nodes below ground. The exception is the VH pull-up XW1, whose channel
-charge still moves VHB past its rails on fast VH edges at fast_hot, and whose subthreshold current with
-VBAT at 3.6 V over VH at 3.0 V is about 150 nA. A 0.15 pF capacitor from HOLD to DRAIN takes HOLD along
-with fast normal-mode DRAIN edges, because its weak pull-ups lagged a DRAIN rise and the start-up
-switch opened for a moment, and a 50 fF capacitor holds the weak drain-detector node HIGH.
+detectors add to standby. The VH detector makes VH carry its pull-down through an NMOS on VH and two
+diodes, against a PMOS from DRAIN gated by VH, which costs nothing while VH is present and DRAIN is not
+above VH. That standby path lets go about one volt under DRAIN. Once the core runs, a second comparator
+decides the return, with its gate one diode under VH and a current of I_B/2 drawn from VH, so the
+return level holds at a lowered drain as well. The devices gated by VS or VH on the side of VSB and VHB
+are small, or sit behind a diode, because the channel charge of a long device on a falling supply
+pulled those nodes below ground. A 0.15 pF capacitor from HOLD to DRAIN takes HOLD along with fast
+normal-mode DRAIN edges, because its weak pull-ups lagged a DRAIN rise and the bias's start-up switch
+opened for a moment.
+
+The VH pull-up XW1 is what the present monitor still gets wrong. Its drive is DRAIN - VH, so with VBAT
+at 3.6 V over VH at 3.0 V it leaks about 150 nA, its channel charge moves VHB past its rails on fast VH
+edges, and at slow_cold it detects late and low. With DRAIN at 1.9 V and VH just under its level it has
+no drive at all. The design note on the attempts at a VH detector that does not ride on DRAIN gives the
+five replacements tried and why none was kept, and signoff/pending lists every row still missed.
 
 HOLD shunts NB, keeps STX low and clears FSEN, and the driver takes it as well. FSEN comes from a drain
 detector with hysteresis: it rises once DRAIN passes about 1.8 V and falls below about 1.1 V or when
-HOLD returns.
+HOLD returns. A 50 fF capacitor holds the weak drain-detector node HIGH.
 
 The driver keeps a copy of FSEN on VMAX, a latch whose output CUT is set by FSEN and cleared by HOLD.
 Both inputs sit at DRAIN level, which is only 1.3 V in regulation, so the latch has 4 um long pull-ups
@@ -187,10 +191,14 @@ row from its block bench. The bias, driver, level shifter and switch are not dra
 Known limits
 ------------
 
-A VS loss with IN high leaves the switch on from VH rather than regulated, as the mode table says. The
-per-device voltage rows are not all met yet, mostly at fast_hot where VBAT and VH sit at 3.6 V, and
-signoff/pending lists each one with its figure. The VH detector's PMOS gated by VH leaks about 150 nA
-with VBAT at 3.6 V over VH at 3.0 V, which is also listed there.
+A VS loss with IN high leaves the switch on from VH rather than regulated, as the mode table says. A
+VH sag to 1.65 V with IN high leaves the switch on from the low VH, with the drain at 0.55 to 1.04 V
+(vh_sag), which the mode table allows. The supply monitor still has the VH pull-up gated by VH, so the
+rows that depend on it are missed: standby with VBAT at 3.6 V over VH at 3.0 V, the VH detect level and
+detect time at slow_cold, the detect times with DRAIN at 1.9 V, the returns with DRAIN at 1.3 V at
+slow_cold, vh_sag with IN low at slow_cold, and the device rows where VHB or VX leave their rails.
+vs_loss at fast_hot with IN low still relapses once (the drain climbs back to VBAT at 19 us before it
+settles). signoff/pending lists each of these with its figure.
 
 Changes from the plan
 ---------------------

@@ -205,3 +205,74 @@ listed after these.
        fault run on a blocks-only model bench, and the slow decays' rows are included first so that
        their long runs start first.
      - The clean-clone .ci/run, at most 1800 s and 3 CPU-hours (the README gives the figures).
+
+Review of the supply-sequence work
+----------------------------------
+
+The supply-sequence circuit was reviewed by reading the bias, driver and bench netlists and the CI run's
+own waveforms, and by whole-circuit runs outside the benches. A review of the plan's new supply monitor
+followed, by hand. The figures in the last column are from the ``make test`` run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R22
+     - serious
+     - The VH pull-up XW1, a PMOS from DRAIN gated by VH, leaks 155 to 168 nA with VBAT at 3.6 V over VH
+       at 3.0 V, kicks VHB past its rails on VH and DRAIN edges, and detects a VH sag late at slow_cold.
+     - The detectors and HOLD moved into their own cell, the supply monitor. Five replacements for XW1
+       were tried (design note on the attempts at a VH detector that does not ride on DRAIN) and none
+       was kept, so XW1 is still there.
+     - ``standby_current_vbat_high``, the device rows, ``detect_vh_fall``, ``detect_vh_time`` and
+       ``detect_vh_time_1v9``, all missed and listed in signoff/pending.
+   * - R23
+     - serious
+     - vs_loss with IN low at fast_hot: VSB follows DRAIN down through the NOR's threshold, HOLD rises,
+       the failsafe stops and starts again.
+     - Not mended yet. A relapse row on every sequence bench now sees it.
+     - ``vs_loss_relapse`` reads 1 at fast_hot with IN low, listed in signoff/pending. The relapse rows
+       of vh_loss and the slow decays read 0.
+   * - R24
+     - moderate
+     - The vs_loss window caught the settling tail at fast_hot.
+     - A settle row for vs_loss, and windows from 40 us after the loss in vs_loss, vh_loss and vh_sag.
+     - ``vs_loss_settle``, at most 25.2 us (slow_cold), and the window rows, met.
+   * - R25
+     - moderate
+     - VH sagging under its level with IN high.
+     - The vh_sag bench, IN low and IN high.
+     - With IN high the drain is held at 0.56 to 1.05 V from the low VH, which the mode table allows.
+       With IN low the switch is not on within 40 us at slow_cold, listed in signoff/pending.
+   * - R26
+     - minor
+     - Pump nodes X and LIMS left above VBAT by leakage after edges, VX below ground.
+     - X tied to VCP and LIMS to LIM in normal mode by switches that are off in failsafe (design note on
+       the pump nodes). VX goes with XW1 and is not mended.
+     - ``device_settled_switching`` and ``device_settled_vs_loss``, met; ``device_settled_vh_loss``,
+       3.642 V, listed in signoff/pending.
+   * - R27
+     - serious
+     - Pull-ups that scale with DRAIN detect slowly at a low DRAIN.
+     - Detect-time rows with DRAIN at VBAT and at 1.9 V.
+     - ``detect_vs_time`` met (1.42 us worst). The VH times and the VS time at 1.9 V at slow_cold are
+       missed and listed.
+   * - R28
+     - serious
+     - The detect levels drop as the drain falls into regulation, so a supply hanging just under its
+       level could cycle the failsafe.
+     - The return rows read the return with DRAIN at 1.3 V.
+     - At slow_cold HOLD does not return at all with DRAIN at 1.3 V (VSB rests too high for the NOR),
+       listed under ``detect_vs_rise`` and ``detect_vh_rise``.
+   * - R29
+     - moderate
+     - A stack of weak-inversion diodes spreads by about 1 V over the corners.
+     - Not used in the kept circuit. The attempts note gives the spreads measured, 1.0 V for a small
+       stack and 0.23 to 0.46 V for one long diode near its zero temperature coefficient.
+     - ``detect_vh_fall`` and ``detect_vh_rise`` at every corner.
+

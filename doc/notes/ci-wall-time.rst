@@ -50,3 +50,18 @@ ran from 710 s to 1908 s on its 2 ns step.
 The clean-clone run of d7779e3 then took 1704 s of wall time and 157 CPU minutes, within both aims,
 with nothing else running. slow_loss at fast_hot, which starts after about 8 minutes, still sets the
 end of the spec phase.
+
+With the supply monitor, vh_sag and the detect times
+----------------------------------------------------
+
+The vh_sag bench adds six runs of 66.5 us, the sequence benches' windows now start 40 us after the loss
+(runs of 66.5 us instead of 60 us), the detect bench runs a second time for the detect times (about
+85 CPU seconds a corner instead of 30), and the supply monitor's planted fault reruns the detect bench at
+each corner. A full ``make test`` of 347b455 on the development machine then took 2359 s of wall time
+and 236 CPU minutes, against 1800 s and 180 minutes. The spec phase took 1955 s, slow_loss at fast_hot
+started at 657 s, behind the locked rows' benches, and the faults took 369 s after it.
+
+KLU in place of the default sparse solver was tried on vs_loss at typical with IN low: 183 CPU s
+against 192 s, with the same figures to within 0.05 mV, too little to be worth a new solver in every
+bench. Nothing else was cut, because no corner, sample or row may go. Both figures stay in
+signoff/pending.

@@ -4,8 +4,8 @@ towdrive is a failsafe low-side gate driver for IHP SG13G2. In normal use it lev
 input and drives the gate of an hv NMOS switch that sinks a 90 ohm load from a 3.0 to 3.6 V rail, with
 nanoamp standby current. When the logic supply VS or the driver supply VH is lost, or both are, a section
 powered only from the switch drain turns the switch on within 40 us and regulates the drain between 1.3
-and 1.9 V, so the load stays on and the drain keeps feeding the circuit that holds it there. A detector on
-DRAIN watches each supply, and the switch follows IN again once both are back, in either order.
+and 1.9 V, so the load stays on and the drain keeps feeding the circuit that holds it there. A supply
+monitor on DRAIN watches each supply, and the switch follows IN again once both are back, in either order.
 `doc/design.rst` gives the mode table and the detect levels.
 
 ```
@@ -18,11 +18,11 @@ DRAIN watches each supply, and the switch follows IN again once both are back, i
                                    |                       |     300 um)      |
    DRAIN --+------------+-----------+------------+         |      |           |
            |            |           |            |         |     PGND         |
-         bias  --NB/PB--> ring --PHI/PHIB--> pump --I_CH-->+                  |
-     (beta mult.,   (5 starved    (doubler, VCP     |                         |
-      detectors,     stages)       limiter,         +<--I_DIS-- regulator <---+
-      hold-off,                    blocking switch)             (drain sense,
-      FSEN)                                                      C_COMP 10.8 pF)
+   supply_monitor  bias --NB/PB--> ring --PHI/PHIB--> pump --I_CH-->+         |
+   (VS, VH -> HOLD) (beta mult.,  (5 starved  (doubler, VCP  |                |
+                    hold-off,      stages)     limiter,      +<--I_DIS-- regulator
+                    FSEN)                      blocking switch)   (drain sense,
+                                                                   C_COMP 10.8 pF)
 ```
 
 In failsafe the pump sources I_CH from its reservoir VCP into GATE, and the regulator sinks I_DIS from
@@ -36,6 +36,7 @@ only instances.
 |---|---|---|---|
 | level_shifter | `cells/level_shifter.spice` | no | schematic with estimated wire loads |
 | driver | `cells/driver.spice` | no | schematic with estimated wire loads |
+| supply_monitor | `cells/supply_monitor.spice` | no | schematic with estimated wire loads |
 | bias | `cells/bias.spice` | no | schematic with estimated wire loads |
 | ring | `cells/ring.spice` | yes, `layout/core.py` | extracted layout |
 | pump | `cells/pump.spice` | yes, `layout/core.py` | extracted layout |
@@ -60,46 +61,56 @@ extracted netlist. `doc/core.png`, made by `layout/picture.py` from the GDS, sho
 
 ## Results
 
-`doc/datasheet.rst` holds the table of every row of the specification and of the project's own rows,
-written by `doc/spec_table.py` from one clean-clone run of `.ci/run` (2026-12-23, commit d7779e3,
-`signoff run` on each configuration inside `make test`). In that run the ring, pump and regulator were
-simulated from their extracted layout (Magic, capacitance only), and the level shifter, driver, bias and
+The figures below come from one full `make test` run of commit 347b455 on the development machine
+(2026-12-23, `signoff run` on each configuration), with the ring, pump and regulator simulated from
+their extracted layout (Magic, capacitance only) and the level shifter, driver, supply monitor, bias and
 switch as schematics with estimated wire loads. signoff labels such mixed runs "on the schematic". The
-verdict was `SIGNOFF OPEN` for `signoff/towdrive.toml`, with every locked row met, every planted fault
-caught, and eight of the project's rows listed in `signoff/pending`, and `SIGNOFF PASS` for the three
-drawn blocks' configurations. The run took 1704 s of wall time on 8 cores and 157 CPU minutes.
+verdict was `SIGNOFF FAIL` for `signoff/towdrive.toml` in that run only because the new detect rows
+were not yet listed in `signoff/pending`; every locked row was met, the four planted circuit faults
+(the new one in the supply monitor among them) and the ring's layout fault were caught, and the three
+drawn blocks ended `SIGNOFF PASS`. `doc/datasheet.rst` still carries the table of the earlier
+clean-clone run of d7779e3, because its generator stops on rows without a figure, and vh_sag at
+slow_cold gives none.
 
 | Row | Limit | Worst | Where | Typical |
 |---|---|---|---|---|
 | Switch on after supply loss (failsafe_on) | at most 40 us | 22.0 us | slow_cold | 15.8 us |
 | Drain settles, IN low (settle_low) | at most 40 us | 25.6 us | slow_cold | 19.0 us |
-| Regulated drain, lowest (drain_min_low) | at least 1.3 V | 1.471 V | fast_hot | 1.559 V |
+| Regulated drain, lowest (drain_min_low) | at least 1.3 V | 1.471 V | fast_hot | 1.560 V |
 | Regulated drain, highest (drain_max_low) | at most 1.9 V | 1.679 V | slow_cold | 1.575 V |
-| Regulated drain with mismatch, lowest | at least 1.3 V | 1.427 V | fast_hot sample 3 | |
-| Regulated drain with mismatch, highest | at most 1.9 V | 1.744 V | slow_cold sample 4 | |
-| Drain ripple, IN low (ripple_low) | at most 150 mV | 18.7 mV | slow_cold | 16.2 mV |
-| Failsafe current from the drain | at most 20 uA | 11.8 uA | typical | 11.8 uA |
+| Regulated drain with mismatch, lowest | at least 1.3 V | 1.447 V | fast_hot sample 1 | |
+| Regulated drain with mismatch, highest | at most 1.9 V | 1.700 V | slow_cold sample 2 | |
+| Drain ripple, IN low (ripple_low) | at most 150 mV | 18.1 mV | slow_cold | 15.6 mV |
+| Failsafe current from the drain | at most 20 uA | 11.7 uA | typical | 11.7 uA |
 | Standby current, 27 C (standby_current) | at most 50 nA | 9.81 nA | fast_hot temp=27 | 4.57 nA |
 | Delay IN to drain on, VS = 1.08 V (delay_on) | at most 300 ns | 17.9 ns | slow_cold vdd=1.08 | 13.0 ns |
-| Loop overshoot ratio (loop_stability) | at most 0.3 | 0.062 | typical | 0.062 |
-| Model against transistors (model_agreement) | at most 50 mV | 2.1 mV | fast_hot | 0.24 mV |
-| VS lost alone, IN low: switch on (vs_loss_on) | at most 40 us | 21.8 us | slow_cold | |
+| Loop overshoot ratio (loop_stability) | at most 0.3 | 0.064 | typical | 0.064 |
+| Model against transistors (model_agreement) | at most 50 mV | 2.2 mV | fast_hot | 0.21 mV |
+| VS lost alone, IN low: switch on (vs_loss_on) | at most 40 us | 21.8 us | slow_cold | 15.5 us |
+| VS lost alone, IN low: drain settled (vs_loss_settle) | at most 40 us | 25.2 us | slow_cold | 18.6 us |
+| VS lost alone: relapses (vs_loss_relapse) | 0 | **1** | fast_hot, IN low | 0 |
 | VS lost alone: VH current (vs_loss_vh_current) | at most 1 uA | 0.35 uA | fast_hot | 0.25 uA |
-| VS back: switch follows IN (vs_loss_follow) | at most 10 us | 1.4 us | slow_cold | |
-| VH lost alone: drain settled (vh_loss_settle) | at most 40 us | 24.9 us | slow_cold | 18.2 us |
-| VH back: switch follows IN (vh_loss_follow) | at most 10 us | 1.8 us | slow_cold | 1.2 us |
+| VH lost alone: drain settled (vh_loss_settle) | at most 40 us | 24.8 us | slow_cold | 18.2 us |
+| VH sag to 1.65 V, IN high: drain (vh_sag_drain_max_high) | at most 1.9 V | 1.045 V | fast_hot | 0.806 V |
+| VH sag to 1.65 V, IN low: switch on (vh_sag_on) | at most 40 us | **no turn-on** | slow_cold | 19.6 us |
 | Slow decay, IN high: drain above 1.9 V (slow_loss_high_above) | at most 40 us | 26.3 us | fast_hot | 2.2 us |
-| VS detect level, falling and returning | 0.5 to 0.9 V | 0.528 / 0.885 V | fast_hot / slow_cold | 0.607 / 0.817 V |
-| VH detect level, falling and returning | 1.8 to 2.7 V | 1.758 / 2.628 V | slow_cold / fast_hot | 2.072 / 2.514 V |
-| Highest device voltage, vh_loss (device_peak_vh_loss) | at most 3.7 V | 3.817 V | fast_hot | |
+| VS detect level, falling / returning | 0.5 to 0.9 V | 0.528 / **none at 1.3 V** | fast_hot / slow_cold | 0.607 / 0.691 V |
+| VH detect level, falling / returning | 1.8 to 2.7 V | **1.758** / **none at 1.3 V** | slow_cold | 2.079 / 2.342 V |
+| VS detect time, DRAIN at VBAT / 1.9 V | 5 / 20 us | 1.42 / **over 30** us | fast_hot / slow_cold | 1.12 / 1.15 us |
+| VH detect time, DRAIN at VBAT / 1.9 V | 5 / 20 us | **9.40** / **over 30** us | slow_cold / every corner | 6.89 us / over 30 us |
+| Standby, VBAT 3.6 V over VH 3.0 V | at most 50 nA | **168 nA** | slow_cold temp=27 | 159 nA |
+| Highest device voltage, vh_loss (device_peak_vh_loss) | at most 3.7 V | **3.818 V** | fast_hot | 3.472 V |
 
-The VH detect level at slow_cold and the device rows listed in `signoff/pending` are the rows still
-missed. The behavioural model (`doc/model.rst`) takes its parameters from block runs at each corner,
-and its regulated drain agrees with the whole circuit within 2.1 mV at every corner (model bench, same
-CI run). Its sweeps of VBAT, load and temperature, the 30-sample mismatch run and the other runs kept
-outside CI are in `doc/records.rst`. The check of every MOS device's own terminal voltages
-(`doc/benches.rst`) runs in every whole-circuit bench, and its rows ask for at most 3.7 V across any hv
-device in a run, 3.6 V over the run's last 10 us, and no n-well below -0.3 V.
+Figures in bold miss their row and are listed in `signoff/pending` with their causes. They all trace to
+the VH pull-up XW1, a PMOS from DRAIN gated by VH, and to the NOR that forms HOLD, which are unchanged
+in the supply monitor. The design note on the attempts at a VH detector that does not ride on DRAIN
+records the replacements that were tried.
+The behavioural model (`doc/model.rst`) takes its parameters from block runs at each corner, and its
+regulated drain agrees with the whole circuit within 2.2 mV at every corner in the same run. Its sweeps
+of VBAT, load and temperature, the 30-sample mismatch run and the other runs kept outside CI are in
+`doc/records.rst`. The check of every MOS device's own terminal voltages (`doc/benches.rst`) runs in
+every whole-circuit bench, and its rows ask for at most 3.7 V across any hv device in a run, 3.6 V over
+the run's last 10 us, and no n-well below -0.3 V.
 
 ## Running it
 
@@ -131,9 +142,9 @@ The results of `make records`, `make crossings`, `make sequences`, `make sweeps`
 `doc/records.rst`. CI runs `.ci/run`,
 which installs what it uses, calls `make test`, prints `signoff/pending` and fails on `SIGNOFF FAIL`.
 
-On 8 cores the whole of `.ci/run` took 1704 s of wall time and 157 CPU minutes in that run (bash's
-`times` at its end), within the 30 minutes and 3 CPU-hours aimed at. `doc/notes/ci-wall-time.rst` gives
-what was changed to get there. slow_loss at fast_hot is the longest run, about 13 CPU minutes.
+The `make test` run named above took 2359 s of wall time and 236 CPU minutes on 8 cores, over the 30
+minutes and 3 CPU-hours aimed at, and `signoff/pending` lists both. `doc/notes/ci-wall-time.rst` gives
+the history. slow_loss at fast_hot is the longest run, and it starts only after the locked rows' benches.
 
 ## Layout of the repository
 
