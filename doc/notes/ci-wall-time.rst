@@ -63,5 +63,6 @@ started at 657 s, behind the locked rows' benches, and the faults took 369 s aft
 
 KLU in place of the default sparse solver was tried on vs_loss at typical with IN low: 183 CPU s
 against 192 s, with the same figures to within 0.05 mV, too little to be worth a new solver in every
-bench. Nothing else was cut, because no corner, sample or row may go. Both figures stay in
-signoff/pending.
+bench. Nothing else was cut, because no corner, sample or row may go. The clean-clone run of
+``.ci/run`` of f2c3972 (empty HOME) then took 2286 s and 227 CPU minutes and passed, with towdrive
+SIGNOFF OPEN. Both figures stay in signoff/pending.
