@@ -246,7 +246,10 @@ the level that the first run found at that corner, with DRAIN at VBAT or held at
 The falls are only made from VBAT. A HOLD that never falls during a ramp prints the ramp's bottom (0 V)
 as its level, and one that never returns prints the ramp's top, so the row fails rather than the run.
 A missing return also sets that supply's hysteresis to 0. A step whose HOLD has not fallen 30 us after
-the step prints 30 us, a lower bound that fails both time rows. A run takes about 85 CPU seconds.
+the step prints 30 us, a lower bound that fails both time rows. A run takes about 85 CPU seconds. In the clean-clone CI run of
+f2c3972 signoff noted that the detect bench's operating point converged only by ngspice's transient
+fallback, so a node may start unsettled. The ramps start 10 us in and the steps 10 us in, which has not
+been shown to be enough for every node of the monitor.
 
 Every whole-circuit bench sets ``rshunt=1e12``, 1 Tohm from every node to ground, which the standby
 operating point needs. That current returns to ground outside the VSS pin that the current

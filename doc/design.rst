@@ -198,7 +198,9 @@ rows that depend on it are missed: standby with VBAT at 3.6 V over VH at 3.0 V, 
 detect time at slow_cold, the detect times with DRAIN at 1.9 V, the returns with DRAIN at 1.3 V at
 slow_cold, vh_sag with IN low at slow_cold, and the device rows where VHB or VX leave their rails.
 vs_loss at fast_hot with IN low still relapses once (the drain climbs back to VBAT at 19 us before it
-settles). signoff/pending lists each of these with its figure.
+settles). signoff/pending lists each of these with its figure. The 0.1 pF capacitor XC1 on VHB is
+still in the monitor, although the plan asks that no capacitor slow a detect node, because without it
+vh_loss at fast_hot stopped with "timestep too small".
 
 Changes from the plan
 ---------------------
