@@ -31,7 +31,8 @@ Xdut in vs vh drain pgnd vss towdrive
 .nodeset v(xdut.gate)={gate_standby} v(drain)={drain_standby} v(xdut.vcp)={drain_standby} v(xdut.fsen)=0 v(xdut.nb)=0
 .ic v(xdut.xdrv.cut)=0 v(xdut.xdrv.cutb)={vh} v(xdut.hold)={drain_standby} v(xdut.pb)={drain_standby}
 .options method=gear reltol=1e-4 rshunt=1e12 itl1=500
-.tran 4n {tstop} 0 {step_limit}
+* waveforms on a 4 ns grid, also in the runs with a longer step limit
+.tran {2 * min(step_limit, 2n)} {tstop} 0 {step_limit}
 .save v(vs) v(vh) v(vbat) v(drain) v(xdut.gate) v(in) v(xdut.fsen) v(xdut.phi) v(xdut.vcp)
 + i(Vvss) i(Vpgnd) i(Vvs) i(Vvh)
 .include build/device_save.inc
