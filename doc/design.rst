@@ -104,7 +104,7 @@ The VH pull-up XW1 is what the present monitor still gets wrong. Its drive is DR
 at 3.6 V over VH at 3.0 V it leaks about 150 nA, its channel charge moves VHB past its rails on fast VH
 edges, and at slow_cold it detects late and low. With DRAIN at 1.9 V and VH just under its level it has
 no drive at all. The design note on the attempts at a VH detector that does not ride on DRAIN gives the
-five replacements tried and why none was kept, and signoff/pending lists every row still missed.
+six replacements tried and why none was kept, and signoff/pending lists every row still missed.
 
 HOLD shunts NB, keeps STX low and clears FSEN, and the driver takes it as well. FSEN comes from a drain
 detector with hysteresis: it rises once DRAIN passes about 1.8 V and falls below about 1.1 V or when

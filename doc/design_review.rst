@@ -226,7 +226,7 @@ followed, by hand. The figures in the last column are from the ``make test`` run
      - serious
      - The VH pull-up XW1, a PMOS from DRAIN gated by VH, leaks 155 to 168 nA with VBAT at 3.6 V over VH
        at 3.0 V, kicks VHB past its rails on VH and DRAIN edges, and detects a VH sag late at slow_cold.
-     - The detectors and HOLD moved into their own cell, the supply monitor. Five replacements for XW1
+     - The detectors and HOLD moved into their own cell, the supply monitor. Six replacements for XW1
        were tried (design note on the attempts at a VH detector that does not ride on DRAIN) and none
        was kept, so XW1 is still there.
      - ``standby_current_vbat_high``, the device rows, ``detect_vh_fall``, ``detect_vh_time`` and

@@ -79,7 +79,28 @@ def figure(value, unit):
     return f"{value:.4g} {unit}".strip()
 
 
-def table(rows, values):
+def open_rows(path, config):
+    """Row names that a pending list holds open for a configuration (NAME:spec:ROW)."""
+    prefix = f"{config}:spec:"
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from error
+    names = set()
+    for line in lines:
+        fields = line.split(maxsplit=1)
+        if len(fields) < 2:
+            continue
+        if fields[0].startswith(prefix):
+            names.add(fields[0][len(prefix):])
+    return names
+
+
+def outside(row, value):
+    return ("max" in row and value > row["max"]) or ("min" in row and value < row["min"])
+
+
+def table(rows, values, open_names=frozenset()):
     lines = [HEADER, ".. list-table::", "   :header-rows: 1", "   :widths: 24 16 14 26 20", "",
              "   * - Row", "     - Limit", "     - Typical", "     - Worst (where)", "     - Source"]
     missing = []
@@ -87,7 +108,12 @@ def table(rows, values):
         name = row["name"]
         entries = values.get(name)
         if not entries:
-            missing.append(name)
+            if name not in open_names:
+                missing.append(name)
+                continue
+            bench = row["figure"].split(".")[0]
+            lines += [f"   * - {name}", f"     - {limit_text(row)}", "     - ",
+                      "     - no figure, open", f"     - {bench}"]
             continue
         typical = [entry for entry in entries if entry[0].split()[0] == "typical" and "sample" not in entry[0]]
         typical_text = figure(*worst(row, typical)[1:3]) if typical else ""
@@ -96,7 +122,7 @@ def table(rows, values):
         name_text = f"{name} (stretch)" if row.get("stretch") else name
         lines += [f"   * - {name_text}", f"     - {limit_text(row)}",
                   f"     - {typical_text}",
-                  f"     - {figure(value, unit)} ({where})",
+                  f"     - {figure(value, unit)} ({where}){', missed' if outside(row, value) else ''}",
                   f"     - {'model bench' if bench == 'model' else bench}, {SOURCES.get(netlist, netlist)}"]
     return "\n".join(lines) + "\n", missing
 
@@ -105,11 +131,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--config", action="append", required=True, help="sign-off configuration")
     parser.add_argument("--values", action="append", required=True, help="values.csv of its run")
+    parser.add_argument("--pending", help="pending list; its open rows may have no figure")
+    parser.add_argument("--name", default="towdrive", help="configuration name in the pending keys")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
     try:
         rows = [row for config in args.config for row in rows_of(config)]
-        text, missing = table(rows, read_values(args.values))
+        open_names = open_rows(args.pending, args.name) if args.pending else frozenset()
+        text, missing = table(rows, read_values(args.values), open_names)
     except TableError as error:
         print(f"spec_table: {error}", file=sys.stderr)
         return 1

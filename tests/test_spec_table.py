@@ -76,3 +76,26 @@ def test_unreadable_include_fails(tmp_path):
     (tmp_path / "top.toml").write_text(f'include = ["{tmp_path / "absent.toml"}"]\n')
     with pytest.raises(spec_table.TableError):
         spec_table.rows_of(tmp_path / "top.toml")
+
+
+def test_open_row_without_figure_is_shown_and_others_still_fail(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("current_limit  later work\ntowdrive:spec:v_reg  no figure at slow_cold\n"
+                       "pump:spec:ripple_low  another configuration\n")
+    open_names = spec_table.open_rows(pending, "towdrive")
+    assert open_names == {"v_reg"}
+    path = write_values(tmp_path / "values.csv", ["ripple_low,typical,17.7,mV,schematic"])
+    text, missing = spec_table.table([MAX_ROW, WINDOW_ROW], spec_table.read_values([path]), open_names)
+    assert not missing
+    assert "no figure, open" in text
+    _, missing = spec_table.table([MAX_ROW, WINDOW_ROW], spec_table.read_values([path]))
+    assert missing == ["v_reg"]
+    with pytest.raises(spec_table.TableError):
+        spec_table.open_rows(tmp_path / "absent", "towdrive")
+
+
+@pytest.mark.parametrize("value,missed", [(1.74, True), (1.46, True), (1.72, False), (1.48, False)])
+def test_worst_outside_its_limit_is_marked(tmp_path, value, missed):
+    path = write_values(tmp_path / "values.csv", [f"v_reg,fast_hot,{value},V,layout"])
+    text, _ = spec_table.table([WINDOW_ROW], spec_table.read_values([path]))
+    assert ("(fast_hot), missed" in text) == missed

@@ -3,8 +3,8 @@ Supply monitor: attempts at a VH detector that does not ride on DRAIN
 
 The VS and VH detectors and HOLD now sit in their own cell, ``supply_monitor``, with the same devices
 that the bias held before. Its VH pull-up is still XW1, a PMOS from DRAIN gated by VH, so the rows that
-the review traced to XW1 are still missed (``signoff/pending`` lists them with their figures). Five
-replacements were tried in this change. Each was run on the schematic monitor in scratch decks (a DRAIN
+the review traced to XW1 are still missed (``signoff/pending`` lists them with their figures). Six
+replacements have been tried. Each was run on the schematic monitor in scratch decks (a DRAIN
 power-up, then VS and VH ramped down and up over 200 us, DRAIN at VBAT and at 1.3 V) and, where noted,
 in the detect bench or the whole-circuit standby bench at typical. None of them was kept.
 
@@ -70,6 +70,42 @@ over VH at 3.0 V. It was not kept because:
 * the detect bench found no operating point at fast_hot, and at typical the run crawled with 0.1 mA
   from DRAIN;
 * S1, with 2 pF of gate on it, takes about 1 ms to charge after a power-up.
+
+NMOS reference with every pull-up mirrored
+------------------------------------------
+
+The sixth attempt kept the stack and the return comparator and changed the supply side: an NMOS beta
+multiplier feeds mirrored pull-ups on VSB and VHB, so that no PMOS gate sees VS or VH. The reference
+has 1 um by 20 um PMOS units, a 2 x (1 um by 8 um) NMOS diode against a ratio-4 NMOS, and a 0.3 um by
+1000 um NMOS in triode as the resistor. Scratch decks and detect-bench runs of this section are kept in
+``/work/runs/s3``.
+
+* With the resistor's gate (QG) on two 0.3 um by 200 um diodes fed by a third unit, the DC solution
+  was flat from DRAIN = 2.2 V up: 1.50, 1.76 and 1.21 nA a unit at typical, slow_cold and fast_hot
+  (``ref5``), and 1.16, 0.95 and 1.19 nA at 1.5 V.
+* In transient that point was not held. After DRAIN stepped from 0.1 V to 3.6 V the unit rose to
+  6 nA and then fell to 0.38 nA within 30 us (``ref8``, typical). A 1 ms transient operating point of
+  the detect bench left PR 0.10 to 0.14 V nearer DRAIN than the DC solution at every corner, so about
+  ten to fifty times less current (``p5/o_*``). QG carries 1 pF of resistor gate and is charged by one
+  unit, and the loop through it has a second, nearly dead state.
+* With the resistor's gate on DRAIN instead, the DC solution gave 3.6, 3.4 and 3.9 nA at 3.6 V and
+  about half that at 1.8 V (``ref7``). A DRAIN edge couples the 0.7 pF of gate into the resistor's
+  source, though, and the unit had fallen to 0.27 nA 30 us after a DRAIN rise.
+* The models return NaN for a 0.3 um by 1000 um gate during gmin stepping. Four 250 um segments
+  removed the NaN in a one-case deck at typical (``p3``), but the detect bench with all eight cases
+  still found no operating point at one corner or more in most variants (gmin stepping, source
+  stepping and the transient fallback all failed), with or without node sets.
+* In the whole-circuit standby bench at typical (``sb1``) the mirrored pull-ups drew 11.8 nA, and
+  12.1 nA with VBAT at 3.6 V over VH at 3.0 V. In the same run VR, between XW11 and XW12, which are
+  both off in standby, rose to 4.97 V as DRAIN fell at IN's rising edge, so 4.99 V stood across XW12.
+* VSB with two units, XV4 of 0.3 um by 24 um, and a first inverter of one unit against a 0.3 um by
+  8 um NMOS (so VSB only has to rise about 0.1 V over its rest) gave detect times of 1.6 to 3.5 us at
+  VBAT and 2.6 to 3.7 us at 1.9 V (``d7``). The levels spread from 0.82 V (slow_cold) to 0.46 V
+  (fast_hot). XV4's own gate voltage at a few nanoamps moves by 0.26 V between those corners
+  (``vgs``), which leaves about 0.1 V of the 0.5 to 0.9 V window for hysteresis and lag.
+* A stronger NOR pull-up (XL3 and XL4 of 2 um by 1 um) in the present monitor moved the VS detect
+  level to 0.41 V at slow_cold and 0.07 V at fast_hot (``n1``), because there VSB rises only to a
+  diode under DRAIN.
 
 What a next attempt needs
 -------------------------
