@@ -107,11 +107,31 @@ has 1 um by 20 um PMOS units, a 2 x (1 um by 8 um) NMOS diode against a ratio-4 
   level to 0.41 V at slow_cold and 0.07 V at fast_hot (``n1``), because there VSB rises only to a
   diode under DRAIN.
 
+With that reference in place, the VH stack was sized in six more detect-bench rounds at the three
+corners (``/work/runs/monvh``), with these results:
+
+* Any stack of three weak-inversion devices that settles within microseconds spread the VH level by
+  about 0.9 V between fast_hot and slow_cold, the whole 1.8 to 2.7 V window. The present one read
+  1.93 V at typical and 1.20 V at fast_hot.
+* One long diode (0.3 um by 1700 to 2000 um) under a 0.3 um by 15 um input gave 1.9, 2.2 and 2.5 V in
+  DC, and a return comparator with two 2 um by 2 um diodes tracked it with 0.10 to 0.18 V of
+  hysteresis. In the bench, though, the 1 to 2 pF on VN1 settles over about 100 us, VN1 started
+  anywhere from 0.37 to 2.3 V, and the levels scattered. The same capacitance held HOLD up through
+  XL6 when VS fell, and ``detect_vs_time_1v9`` at typical went from 10 to 26 us.
+* With DRAIN at 1.9 V, VN1 rests near 1.15 V, so XL6 has about 0.75 V of drive, HOLD cannot fall below
+  VN1, and the HOLDB inverter that would empty VN1 through XW14 never switches. HOLD drifted from
+  1.90 V to 1.47 V in 30 us, which is why ``detect_vh_time_1v9`` never fires. A stack read against
+  VN1 cannot serve a DRAIN of 1.9 V, so VHB must swing from ground to DRAIN, as VSB does behind its
+  first inverter in the sixth attempt.
+
 What a next attempt needs
 -------------------------
 
-The figures above point to a reference that starts within a few microseconds of a DRAIN edge and a
-stack node that does not store its own history. The present VS pull-up (XV1 and XV3) works with DRAIN
+The figures above point to a reference whose large gates sit on nodes that a unit current need not
+charge, with an operating point that the solver finds from DC and that a DRAIN edge does not upset,
+every gate split into segments of 250 um or less, and a VH stack whose output swings from ground to
+DRAIN and whose nodes do not store their own history. The return comparator's VR node must also be
+held while the core is off. The present VS pull-up (XV1 and XV3) works with DRAIN
 at VBAT but not with DRAIN at 1.9 V at slow_cold, where DRAIN - VS leaves XV1 and XV3 about 0.8 V
 between them, so ``detect_vs_time_1v9`` is missed there. With DRAIN at 1.3 V at slow_cold, HOLD does
 not return at all in the detect bench, for VS or for VH. A scratch run shows why for VS: VSB falls
