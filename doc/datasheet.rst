@@ -82,11 +82,12 @@ Electrical characteristics
 --------------------------
 
 The table below is written by ``doc/spec_table.py`` from the figures of the clean-clone CI run of
-d7779e3 (``signoff run`` on each configuration inside ``make test``). It predates the supply monitor and
-the vh_sag and detect-time rows, whose figures the README gives from a later run, because the generator
-stops on a row without a figure and vh_sag at slow_cold gives none. In that run the ring, pump and
+5f84789 (``signoff run`` on each configuration inside ``make test``), with the pending list of that
+commit. A row whose worst figure lies outside its limit is marked "missed", and the vh_sag rows, which
+have no figure because the slow_cold run with IN low never turns the switch on, read "no figure,
+open". Every such row is in ``signoff/pending`` with its reason. In that run the ring, pump and
 regulator were simulated from their extracted layout (Magic, capacitance only), and the level shifter,
-driver, bias and switch as schematics with estimated wire loads. "extracted core" marks those
+driver, supply monitor, bias and switch as schematics with estimated wire loads. "extracted core" marks those
 whole-circuit figures, and "extracted block" the drawn blocks' own rows on their layout alone. The
 model rows (``model_agreement``, ``model_drain`` and ``model_loop_bandwidth``) are figures of the
 behavioural model bench, whose block runs use the same netlists. "Worst" is the figure with the least

@@ -68,9 +68,8 @@ switch as schematics with estimated wire loads. signoff labels such mixed runs "
 verdict was `SIGNOFF FAIL` for `signoff/towdrive.toml` in that run only because the new detect rows
 were not yet listed in `signoff/pending`; every locked row was met, the four planted circuit faults
 (the new one in the supply monitor among them) and the ring's layout fault were caught, and the three
-drawn blocks ended `SIGNOFF PASS`. `doc/datasheet.rst` still carries the table of the earlier
-clean-clone run of d7779e3, because its generator stops on rows without a figure, and vh_sag at
-slow_cold gives none.
+drawn blocks ended `SIGNOFF PASS`. The clean-clone CI run of 5f84789 gave the same figures for every
+row, and `doc/datasheet.rst` carries its full table, with the rows still missed marked as such.
 
 | Row | Limit | Worst | Where | Typical |
 |---|---|---|---|---|
