@@ -66,3 +66,10 @@ against 192 s, with the same figures to within 0.05 mV, too little to be worth a
 bench. Nothing else was cut, because no corner, sample or row may go. The clean-clone run of
 ``.ci/run`` of f2c3972 (empty HOME) then took 2286 s and 227 CPU minutes and passed, with towdrive
 SIGNOFF OPEN. Both figures stay in signoff/pending.
+
+The IN-high runs of vs_loss and vh_sag then moved to a 20 ns and a 10 ns step limit, because the ring
+never runs in them (note on the CPU time of the whole-circuit benches). The clean-clone ``.ci/run`` of
+fe694a2 (empty HOME, nothing else on the machine) took 2247 s and 227 CPU minutes, with the spec phase
+at 1902 s and the faults at 298 s. A clean-clone run of 5f84789 an hour earlier, which shared the
+machine with a helper's simulations, took 2894 s and 250 CPU minutes for the same figures, so the
+times of this CI move by tens of percent with the load around it.

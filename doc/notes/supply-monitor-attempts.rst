@@ -78,7 +78,7 @@ The sixth attempt kept the stack and the return comparator and changed the suppl
 multiplier feeds mirrored pull-ups on VSB and VHB, so that no PMOS gate sees VS or VH. The reference
 has 1 um by 20 um PMOS units, a 2 x (1 um by 8 um) NMOS diode against a ratio-4 NMOS, and a 0.3 um by
 1000 um NMOS in triode as the resistor. Scratch decks and detect-bench runs of this section are kept in
-``/work/runs/s3``.
+``/work/runs/s3``, and the netlists on the branches ``mon9`` and ``monvh``.
 
 * With the resistor's gate (QG) on two 0.3 um by 200 um diodes fed by a third unit, the DC solution
   was flat from DRAIN = 2.2 V up: 1.50, 1.76 and 1.21 nA a unit at typical, slow_cold and fast_hot

@@ -141,10 +141,10 @@ The results of `make records`, `make crossings`, `make sequences`, `make sweeps`
 `doc/records.rst`. CI runs `.ci/run`,
 which installs what it uses, calls `make test`, prints `signoff/pending` and fails on `SIGNOFF FAIL`.
 
-The `make test` run named above took 2359 s of wall time and 236 CPU minutes on 8 cores, and the
-clean-clone `.ci/run` of f2c3972 (empty HOME), whose figures are the same, 2286 s and 227 CPU minutes.
-Both are over the 30 minutes and 3 CPU-hours aimed at, and `signoff/pending` lists them. `doc/notes/ci-wall-time.rst` gives
-the history. slow_loss at fast_hot is the longest run, and it starts only after the locked rows' benches.
+The clean-clone `.ci/run` of fe694a2 (empty HOME, 8 cores) took 2247 s of wall time and 227 CPU
+minutes. Both are over the 30 minutes and 3 CPU-hours aimed at, and `signoff/pending` lists them.
+`doc/notes/ci-wall-time.rst` gives the history. slow_loss at fast_hot is the longest run, and it starts
+only after the locked rows' benches.
 
 ## Layout of the repository
 
