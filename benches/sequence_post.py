@@ -26,6 +26,8 @@ FSEN_LOW_SHARE = 0.1
 STATIC_SPAN = 3e-6
 SETTLED_SPAN = 15e-6
 SLOW_LOSS_LEVEL = 0.4
+# an IN-high run with a long step limit may see a stray edge of PHI, never a running ring
+RING_CYCLES_STILL = 2
 
 
 class Figures:
@@ -144,6 +146,13 @@ def sequence_figures(waves, lost, sagged=False):
     # with IN high the driver may keep the switch on from VH, unless VH is gone
     regulated = not in_high or (lost == "vh" and not sagged)
     figures = Figures()
+
+    # The decks run these IN-high cases on a long step limit, which holds only while the ring stands.
+    if in_high and (lost == "vs" or sagged):
+        cycles = len(wf.crossings(t, phi, 0.5 * drain, "rise"))
+        if cycles > RING_CYCLES_STILL:
+            figures.errors.append(f"ring_still: the ring ran ({cycles} cycles) in an IN-high run, which "
+                                  "its deck simulates on a long step limit")
 
     def window():
         """From the settle limit after the loss until the return."""

@@ -127,11 +127,13 @@ another such pair.
 
 The runs with IN high in vs_loss and vh_sag use a larger step limit (20 ns and 10 ns), because the
 switch stays on from VH and the ring never starts at any corner, so nothing in them needs 2 ns. They
-take about 11 s and 25 s at typical instead of about 100 s. Every figure of those runs at the three
-corners came within 0.42 mV (a ripple of vh_sag) of the 2 ns runs. vh_sag at 20 ns moved its ripple
-by 1.6 mV at fast_hot, on the drain's first dip as VH comes back inside the window. The waveforms stay
-on the 4 ns grid. Should a change ever start the ring in one of these runs, its limit must go back
-to 2 ns.
+take about 11 s and 25 s at typical instead of about 100 s. In the runs of the note on the CPU time of
+the whole-circuit benches (extracted ring, pump and regulator, the rest schematic), every figure of
+those runs at the three corners came within 0.42 mV (a ripple of vh_sag) of the 2 ns runs. vh_sag at
+20 ns moved its ripple by 1.6 mV at fast_hot, on the drain's first dip as VH comes back inside the
+window. The waveforms stay on the 4 ns grid. The post script counts PHI's cycles in these runs and
+fails the run if the ring runs after all (more than two rising edges), because the long step limit
+would then hide what the ring does.
 
 ``vs_loss`` loses VS with VH present, and runs with IN low and with IN high before the loss (the
 parameter ``in_before``). With IN high the driver may instead hold the switch fully on from VH, so the

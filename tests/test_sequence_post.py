@@ -459,3 +459,18 @@ def test_failed_figure_prints_the_rest_and_exits_nonzero(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "vd_min_v = 3.3" in captured.out
     assert "t_on_us: drain not through 2.60 V" in captured.err
+
+
+@pytest.mark.parametrize("bench,make", [("vs_loss", lambda: vs_loss_waves(in_high=True)),
+                                        ("vh_sag", lambda: vh_sag_waves(in_high=True))])
+def test_ring_running_in_a_long_step_run_fails(bench, make):
+    waves = make()
+    assert sp.figures_of(bench, waves).errors == []
+    time = waves["time"]
+    waves["v(xdut.phi)"] = np.where((time > 20e-6) & (time < 22e-6), ring(time, 1.6), 0)
+    errors = sp.figures_of(bench, waves).errors
+    assert any(error.startswith("ring_still: the ring ran (4 cycles)") for error in errors)
+
+
+def test_ring_running_with_in_low_is_no_error():
+    assert not any(error.startswith("ring_still") for error in sp.figures_of("vs_loss", vs_loss_waves(False)).errors)
