@@ -95,8 +95,8 @@ has 1 um by 20 um PMOS units, a 2 x (1 um by 8 um) NMOS diode against a ratio-4 
   removed the NaN in a one-case deck at typical (``p3``), but the detect bench with all eight cases
   still found no operating point at one corner or more in most variants (gmin stepping, source
   stepping and the transient fallback all failed), with or without node sets.
-* In the whole-circuit standby bench at typical (``sb1``) the mirrored pull-ups drew 11.8 nA, and
-  12.1 nA with VBAT at 3.6 V over VH at 3.0 V. In the same run VR, between XW11 and XW12, which are
+* In the whole-circuit standby bench at typical (``sb1``, extracted ring, pump and regulator, the rest
+  schematic) the mirrored pull-ups drew 11.8 nA, and 12.1 nA with VBAT at 3.6 V over VH at 3.0 V. In the same run VR, between XW11 and XW12, which are
   both off in standby, rose to 4.97 V as DRAIN fell at IN's rising edge, so 4.99 V stood across XW12.
 * VSB with two units, XV4 of 0.3 um by 24 um, and a first inverter of one unit against a 0.3 um by
   8 um NMOS (so VSB only has to rise about 0.1 V over its rest) gave detect times of 1.6 to 3.5 us at
