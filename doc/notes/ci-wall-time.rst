@@ -72,4 +72,6 @@ never runs in them (note on the CPU time of the whole-circuit benches). The clea
 fe694a2 (empty HOME, nothing else on the machine) took 2247 s and 227 CPU minutes, with the spec phase
 at 1902 s and the faults at 298 s. A clean-clone run of 5f84789 an hour earlier, which shared the
 machine with a helper's simulations, took 2894 s and 250 CPU minutes for the same figures, so the
-times of this CI move by tens of percent with the load around it.
+times of this CI move by tens of percent with the load around it. The last clean-clone run, of
+7508c5a, took 2135 s and 211 CPU minutes with the same figures, so even on a quiet machine two runs
+differ by about 5%.

@@ -141,8 +141,8 @@ The results of `make records`, `make crossings`, `make sequences`, `make sweeps`
 `doc/records.rst`. CI runs `.ci/run`,
 which installs what it uses, calls `make test`, prints `signoff/pending` and fails on `SIGNOFF FAIL`.
 
-The clean-clone `.ci/run` of fe694a2 (empty HOME, 8 cores) took 2247 s of wall time and 227 CPU
-minutes. Both are over the 30 minutes and 3 CPU-hours aimed at, and `signoff/pending` lists them.
+The clean-clone `.ci/run` of 7508c5a (empty HOME, 8 cores) took 2135 s of wall time and 211 CPU
+minutes, and one of fe694a2 an hour earlier 2247 s and 227 CPU minutes. Both are over the 30 minutes and 3 CPU-hours aimed at, and `signoff/pending` lists them.
 `doc/notes/ci-wall-time.rst` gives the history. slow_loss at fast_hot is the longest run, and it starts
 only after the locked rows' benches.
 
