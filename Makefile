@@ -5,9 +5,9 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables layout devices picture blocks records crossings sequences failsafe sweeps mismatch curves test pytest signoff clean
+.PHONY: all setup tables layout latchup devices picture blocks records crossings sequences failsafe sweeps mismatch curves test pytest signoff clean
 
-all: tables layout devices
+all: tables layout latchup devices
 
 setup: $(VENV)/.ready
 
@@ -27,6 +27,10 @@ devices: setup
 # drawn core: ring, pump and regulator into build/gds
 layout: setup
 	$(PYTHON) layout/core.py --out build/gds
+
+# LU.b on every part of N+Activ of each drawn block: a substrate tie within 20 um
+latchup: layout
+	$(PYTHON) layout/latchup.py build/gds/ring.gds build/gds/pump.gds build/gds/regulator.gds
 
 # picture of the drawn core for the documentation (doc/core.png)
 picture: layout

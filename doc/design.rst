@@ -161,6 +161,14 @@ places the kit's own PCells (made in KLayout one at a time) and wires them by ha
 writes ``build/gds/ring.gds``, ``pump.gds`` and ``regulator.gds``, and ``make picture`` draws
 ``doc/core.png`` from them with ``layout/picture.py``.
 
+Every part of N+Activ outside the n-wells lies within 20 um of a substrate tie, as LU.b of the kit's
+layout rules (section 7.2, latch-up) asks. The kit's KLayout deck, which signoff's DRC runs, flags an
+N+Activ shape only when no part of it comes that close, so ``layout/latchup.py`` reads each part, and
+``make latchup`` (part of ``make test``) fails the build on a part out of reach. Run on the layout that
+``layout/core.py`` draws now (2026-12-25), it reads a farthest distance of 4.2 um in the ring, 11.1 um
+in the pump and 13.4 um in the regulator. The pump's NMOS row has a tie at each end, one at the left end
+of its centre group and one in that group's middle.
+
 .. image:: core.png
    :width: 600
 

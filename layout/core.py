@@ -390,8 +390,10 @@ def draw_pump(devices_path):
         connect(row, net, x + 0.5)
         return x + 1.0 + 1.2
 
-    # NMOS row, doubler halves mirrored about x = 0
-    x = -10.8
+    # NMOS row, doubler halves mirrored about x = 0. The substrate tie at the left end of the centre group
+    # keeps its first device within 20 um of a tie (LU.b); the next ties are 21 um or more from it.
+    centre_left = -13.0
+    x = tap("n", "ptap", centre_left, "VSS")
     x = device("n", "switch_n", x, ("BG", "FSEN", "VSS"))
     x = device("n", "unit_n", x, ("VSS", "VHI", "VSS"))
     x = device("n", "unit_n", x, ("VSS", "VHI", "VSS"))
@@ -402,7 +404,7 @@ def draw_pump(devices_path):
     x = device("n", "weak_n", x, ("VSS", "LIM", "LIMB"))
     x = device("n", "inverter_n", x, ("STOP", "LIMB", "VSS"))
     x = device("n", "inverter_n", x, ("BGB", "BG", "VSS"))
-    x = min(-10.8, gap - x) - gap
+    x = min(centre_left, gap - x) - gap
     for name, left, right in (("charge", ("T1", "T2", "DRAIN"), ("T2", "T1", "DRAIN")),
                               ("driver_n", ("D1", "STOP", "VSS"), ("D2", "STOP", "VSS")),
                               ("driver_n", ("VSS", "PHI", "D1"), ("VSS", "PHIB", "D2"))):

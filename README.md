@@ -122,7 +122,7 @@ Two commands do all the set-up on a fresh machine (each makes a virtual environm
 | Command | What it does |
 |---|---|
 | `make failsafe` | The main job: the supply-loss bench with IN low at the typical corner, printing its figures |
-| `make test` | Builds the sizing tables, runs the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | Builds the sizing tables, draws the core and checks its substrate ties (`make latchup`), runs the Python tests, then `signoff run` on each configuration in `signoff/` |
 
 | Command | What it does |
 |---|---|
@@ -134,6 +134,7 @@ Two commands do all the set-up on a fresh machine (each makes a virtual environm
 | `make sweeps` | The model's block runs at each corner and temperature, then its sweeps into `build/model/sweep.csv` |
 | `make curves` | The datasheet's curves into `doc/plots/`, from a typical failsafe_low run and the sweeps |
 | `make mismatch` | 30 fixed-seed mismatch samples of failsafe_low at typical, about an hour at three runs at once |
+| `make latchup` | Checks that every part of N+Activ in the drawn blocks is within 20 um of a substrate tie (LU.b; also part of `make test`) |
 | `make picture` | Redraws `doc/core.png` from the GDS |
 | `make tables` | Writes the gm/ID and delay tables into `build/tables` |
 
@@ -151,7 +152,7 @@ only after the locked rows' benches.
 | Folder | Contents |
 |---|---|
 | `cells/` | One subcircuit per block, and the top cell |
-| `layout/` | The gdstk script of the drawn core and the script of its picture |
+| `layout/` | The gdstk script of the drawn core, the script of its picture and the check of its substrate ties |
 | `benches/` | The sign-off benches (plain ngspice decks), their waveform and device-voltage figures, the block benches, and the runs kept outside CI in `benches/records/` |
 | `model/` | The behavioural model, its block decks, the model bench and the sweeps |
 | `sizing/` | The gm/ID and delay sweeps |
