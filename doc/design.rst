@@ -164,9 +164,9 @@ writes ``build/gds/ring.gds``, ``pump.gds`` and ``regulator.gds``, and ``make pi
 Every part of N+Activ outside the n-wells lies within 20 um of a substrate tie, as LU.b of the kit's
 layout rules (section 7.2, latch-up) asks. The kit's KLayout deck, which signoff's DRC runs, flags an
 N+Activ shape only when no part of it comes that close, so ``layout/latchup.py`` reads each part, and
-``make latchup`` (part of ``make test``) fails the build on a part out of reach. Run on the layout that
-``layout/core.py`` draws now (2026-12-25), it reads a farthest distance of 4.2 um in the ring, 11.1 um
-in the pump and 13.4 um in the regulator. The pump's NMOS row has a tie at each end, one at the left end
+``make latchup`` (part of ``make test``) fails the build on a part out of reach. In the clean-clone CI
+run of dc4834b it read a farthest distance of 4.2 um in the ring, 11.1 um in the pump and 13.4 um in the
+regulator, from the drawn GDS. The pump's NMOS row has a tie at each end, one at the left end
 of its centre group and one in that group's middle.
 
 .. image:: core.png

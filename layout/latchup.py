@@ -8,8 +8,8 @@ reads each part.
 
 N+Activ is Activ without pSD (or nSD:block), outside NWell and PWell:block. A substrate tie is Activ with
 pSD outside NWell and PWell:block, with a contact on it. The reach of a tie is its Minkowski sum with a
-256-sided polygon inscribed in a circle, so a distance is read at most 0.01% short of the true one, on
-the safe side. The figure is the largest distance from any part of N+Activ to its nearest tie, found by
+256-sided polygon inscribed in a circle, its vertices on the 1 nm grid, so a distance is read at most
+0.01% plus 1 nm away from the true one, short on all but the grid's share. The figure is the largest distance from any part of N+Activ to its nearest tie, found by
 bisection to 5 nm.
 
 Usage: latchup.py GDS [GDS ...]. Prints one line per file and exits 1 if any part lies beyond the rule,

@@ -11,6 +11,6 @@ tie (figure of ``layout/latchup.py`` on the layout of that time). signoff's DRC 
 
 Fix: a 1 um ptap1 on VSS at the left end of the centre group, 1.2 um from that device, with the devices
 where they were. ``layout/latchup.py`` now reads each part of N+Activ in every drawn block, and
-``make latchup`` fails the build on a part out of reach; the pump's farthest part is now 11.1 um from a
-tie. After the change the pump configuration ended SIGNOFF PASS (``signoff run signoff/pump.toml``:
-DRC, LVS, extraction and its block row at the three corners).
+``make latchup`` fails the build on a part out of reach. In the clean-clone CI run of dc4834b the
+pump's farthest part was 11.1 um from a tie (drawn GDS), and the pump configuration ended SIGNOFF PASS
+(DRC, LVS, extraction and its block row at the three corners, on the extracted netlist).
